@@ -1,0 +1,38 @@
+* kea-rail macro
+.subckt kea_rail vdd vccd vss iref clk enable bias_en precharge track clk_en rx_data clk_seq
+
+* sequencer clock, stopped while enable is low
+xclkand clk enable vss vss vccd vccd clk_seq sky130_fd_sc_hd__and2_1
+
+* control buffers
+xbufbias bias_en vss vss vccd vccd bias_en_i sky130_fd_sc_hd__buf_2
+xbufpre precharge vss vss vccd vccd precharge_i sky130_fd_sc_hd__buf_2
+xbuftrk track vss vss vccd vccd track_i sky130_fd_sc_hd__buf_2
+xbufclk clk_en vss vss vccd vccd clk_en_i sky130_fd_sc_hd__buf_2
+
+* restorer clock gate
+xclkgate clk_seq clk_en_i vss vss vccd vccd clk_gated sky130_fd_sc_hd__dlclkp_1
+
+* analog chain
+xbias vdd vss iref bias_en_i vbn bias_mirror
+xshift vdd vss vbn ls_out level_shifter
+xtrack vdd vss ls_out baseline precharge_i track_i baseline_tracker
+xextract vdd vss ls_out baseline vbn outp outn extractor
+xrestore vdd vss outp outn clk_gated vbn bias_en_i rx restorer
+
+* output buffer
+xbufrx rx vss vss vccd vccd rx_data sky130_fd_sc_hd__buf_2
+
+* estimated wire loads
+cwvbn vbn vss 40f
+cwls ls_out vss 20f
+cwbase baseline vss 15f
+cwoutp outp vss 15f
+cwoutn outn vss 15f
+cwrx rx vss 10f
+cwclk clk_gated vss 15f
+cwbias bias_en_i vss 20f
+cwpre precharge_i vss 10f
+cwtrk track_i vss 10f
+cwclken clk_en_i vss 5f
+.ends

@@ -1,0 +1,19 @@
+* supply network and bench reference
+.subckt supply_network source die vss
+rnet source n1 0.5
+lnet n1 die 1n
+cdecap die vss 2n
+.ends
+
+* 5 uA reference through a pfet mirror, so the iref pin sees a real compliance
+.subckt reference vdd iref vss on
+xdiode pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xout iref pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+gset pg vss on vss 5u
+.ends
+
+* 20 MHz clock through a kit buffer
+.subckt bench_clock vccd vss out
+vsrc raw vss pulse(0 1.8 0 1n 1n 24n 50n)
+xbuf raw vss vss vccd vccd out sky130_fd_sc_hd__buf_2
+.ends
