@@ -2,9 +2,9 @@
 .subckt baseline_tracker vdd vss ls_out baseline precharge track
 
 * resistor in three equal segments, tapped at one third
-xr1 ls_out tap vss sky130_fd_pr__res_high_po w=0.35 l=120
-xr2 tap mid vss sky130_fd_pr__res_high_po w=0.35 l=120
-xr3 mid baseline vss sky130_fd_pr__res_high_po w=0.35 l=120
+xr1 ls_out tap vss sky130_fd_pr__res_high_po w=0.35 l=122
+xr2 tap mid vss sky130_fd_pr__res_high_po w=0.35 l=122
+xr3 mid baseline vss sky130_fd_pr__res_high_po w=0.35 l=122
 xcap baseline vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * switch drive

@@ -1,0 +1,5 @@
+# Sizing tables
+
+.PHONY: tables
+tables:
+	$(PYTHON) tools/tables.py --out doc/tables --work $(BUILD)/tables

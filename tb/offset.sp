@@ -1,0 +1,36 @@
+* threshold offset referred to the rail
+.include $ROOT/tb/supply.inc
+
+* rail ramp about the operating point, restorer held in its decide phase
+vdc raildc vss {vdd}
+vramp vdd raildc pwl(0 0 0.2u 0 0.7u -0.05 2.7u 0.05 4.7u -0.05)
+vgnd vss 0 0
+von on vss 1
+ven bias_en vss {vdd}
+vdecide clk vss {vdd}
+vlow low vss 0
+xref vdd iref vss on reference
+xbias vdd vss iref bias_en vbn bias_mirror
+xshift vdd vss vbn ls_out level_shifter
+xext vdd vss ls_out baseline vbn outp outn extractor
+xrest vdd vss outp outn clk vbn bias_en rx restorer
+crx rx vss 5f
+
+* baseline held at the level shifter's own operating point
+vbase baseline vss 1.2
+
+.control
+set num_threads=1
+op
+let base = v(ls_out)
+alter vbase dc = base
+save v(rx) v(vdd) v(raildc)
+tran 2n 4.7u
+let step = v(vdd) - v(raildc)
+meas tran rise_v find step when v(rx)=0.9 rise=1 from=0.7u
+meas tran fall_v find step when v(rx)=0.9 fall=1 from=2.7u
+let vos_mv = 500*(rise_v + fall_v)
+let gap_mv = 1000*(rise_v - fall_v)
+print vos_mv gap_mv
+.endc
+.end
