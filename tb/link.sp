@@ -1,0 +1,20 @@
+* receiver link over the PRBS7 pattern
+.include $ROOT/tb/receiver.inc
+
+* droop ramp from the start of the counted pattern at 2 us
+vdroop txdc vss pwl(0 {vdd} 2u {vdd} 12u {vdd-0.22})
+ven enable vss pwl(0 0 100n 0 101n {vdd})
+
+.control
+set num_threads=1
+save v(rx_data) v(vccd) v(ready) v(enable) i(vana)
+tran 1n 14.75u
+meas tran idd avg i(vana) from=2u to=14.7u
+let idd_ua = idd*1e6
+print idd_ua
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata link.dat v(rx_data) v(vccd) v(ready) v(enable)
+.endc
+.end

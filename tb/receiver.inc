@@ -1,0 +1,25 @@
+* receiver on the rail, for the link and wake benches
+* The including deck drives txdc (transmitter DC level with any droop) and enable.
+
+.include $ROOT/tb/supply.inc
+.include $ROOT/spice/kea_rail.spice
+.include $ROOT/build/stim/tx_data.spice
+.include $ROOT/tb/sequencer.inc
+
+* transmitter data steps
+xtx tx txdc tx_data
+vgnd vss 0 0
+
+* supply network, ripple on the die side, pins measured apart
+xnet tx die vss supply_network
+vripple rail die sin(0 0.015 33meg)
+vana rail vdd 0
+vlogic rail vccd 0
+
+* reference, clock and reset
+von on vss 1
+xref rail iref vss on reference
+xclk rail vss clk bench_clock
+vrst rst_n vss pwl(0 0 20n 0 21n {vdd})
+
+xdut vdd vccd vss iref clk enable seq_bias_en seq_precharge seq_track seq_clk_en rx_data clk_seq kea_rail

@@ -1,0 +1,17 @@
+* enable to first valid bit
+.include $ROOT/tb/receiver.inc
+
+* enable just after a falling clock edge, droop ramp from the same instant
+vdroop txdc vss pwl(0 {vdd} 226n {vdd} 10.226u {vdd-0.22})
+ven enable vss pwl(0 0 226n 0 227n {vdd})
+
+.control
+set num_threads=1
+save v(rx_data) v(vccd) v(ready) v(enable)
+tran 1n 4.6u
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata wake.dat v(rx_data) v(vccd) v(ready) v(enable)
+.endc
+.end

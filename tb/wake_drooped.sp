@@ -1,0 +1,17 @@
+* enable to first valid bit on a rail that has already drooped
+.include $ROOT/tb/receiver.inc
+
+* enable just after a falling clock edge, rail held at its level
+vtx txdc vss {vdd}
+ven enable vss pwl(0 0 226n 0 227n {vdd})
+
+.control
+set num_threads=1
+save v(rx_data) v(vccd) v(ready) v(enable)
+tran 1n 4.6u
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata wake.dat v(rx_data) v(vccd) v(ready) v(enable)
+.endc
+.end
