@@ -3,10 +3,13 @@
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: all tables test clean
+.PHONY: all test clean
 all:
 
 include $(wildcard mk/*.mk)
 
 clean:
 	rm -rf $(BUILD)
+
+test:
+	$(PYTHON) -m pytest -q tests

@@ -5,9 +5,9 @@
 .model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
 
 * Icarus model of the sequencer, built by make rtl
-* ngspice lowers the case of this path, so the project's root must have no
-* capital letters. A missing or unreadable .vvp only gives a warning
-* (mismatched co-simulator counts) and leaves every output low.
+* ngspice lowers the case of this path, so a plain ngspice run needs a project
+* root without capital letters. A missing or unreadable .vvp only gives a
+* warning (mismatched co-simulator counts) and leaves every output low.
 * The co-simulation runs once per ngspice process, so a deck holds one
 * transient analysis and no reset.
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]

@@ -1,0 +1,82 @@
+// kea-rail wake-up sequencer
+
+`timescale 1ns / 1ps
+
+module sequencer #(
+    parameter int N_BIAS   = 4,
+    parameter int N_PRE    = 6,
+    parameter int N_TRACK  = 14,
+    parameter int N_SETTLE = 2
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic enable,
+    output logic bias_en,
+    output logic precharge,
+    output logic track,
+    output logic clk_en,
+    output logic ready
+);
+
+    // cycle boundaries, counted from the synchronised enable
+    localparam int PRE_START   = N_BIAS;
+    localparam int TRACK_START = PRE_START + N_PRE;
+    localparam int TRACK_END   = TRACK_START + N_TRACK;
+    localparam int LAST        = TRACK_END + N_SETTLE;
+    localparam int WIDTH       = $clog2(LAST + 1);
+
+    logic             enable_meta;
+    logic [WIDTH-1:0] count;
+    logic [WIDTH-1:0] count_next;
+    logic             reset_n;
+
+    // Enable low clears every register at once, without waiting for a clock
+    // edge, so that a low pulse shorter than one period still restarts the
+    // sequence. The clock is gated by enable too and stops during that time.
+    // always_comb rather than assign, because it runs once after the flip-flop
+    // processes have started, so a reset already low at time zero is seen.
+    always_comb reset_n = rst_n & enable;
+
+    // synchronise enable
+    // bias_en is the second stage itself, so bias starts with the synchronised enable
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            enable_meta <= 1'b0;
+            bias_en     <= 1'b0;
+        end else begin
+            enable_meta <= 1'b1;
+            bias_en     <= enable_meta;
+        end
+    end
+
+    // count cycles of bias, saturating at the end of the sequence
+    always_comb begin
+        if (bias_en && count != WIDTH'(LAST))
+            count_next = count + 1'b1;
+        else
+            count_next = count;
+    end
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            count <= '0;
+        else
+            count <= count_next;
+    end
+
+    // decode phases into registered outputs
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            precharge <= 1'b0;
+            track     <= 1'b0;
+            clk_en    <= 1'b0;
+            ready     <= 1'b0;
+        end else begin
+            precharge <= count_next >= WIDTH'(PRE_START) && count_next < WIDTH'(TRACK_START);
+            track     <= count_next >= WIDTH'(TRACK_START) && count_next < WIDTH'(TRACK_END);
+            clk_en    <= count_next >= WIDTH'(PRE_START);
+            ready     <= count_next == WIDTH'(LAST);
+        end
+    end
+
+endmodule
