@@ -2,22 +2,22 @@
 .subckt baseline_tracker vdd vss ls_out baseline precharge track
 
 * resistor in three equal segments, tapped at one third
-xr1 ls_out tap vss sky130_fd_pr__res_high_po w=0.35 l=122
+xr1 ls_out tap vss sky130_fd_pr__res_high_po w=0.35 l=122 $ 325 ohm/sq, 113 kOhm a segment
 xr2 tap mid vss sky130_fd_pr__res_high_po w=0.35 l=122
 xr3 mid baseline vss sky130_fd_pr__res_high_po w=0.35 l=122
-xcap baseline vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcap baseline vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF at 2 fF/um2, tau 0.70 us with the gate and wire loads
 
 * switch drive
-xpinvp precharge_n precharge vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpinvp precharge_n precharge vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 xpinvn precharge_n precharge vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtinvp track_n track vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtinvp track_n track vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 xtinvn track_n track vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * precharge switch across the whole resistor
-xpren ls_out precharge baseline vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xprep ls_out precharge_n baseline vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpren ls_out precharge baseline vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, Vth 0.54 V (nfet_01v8_lvt tt, L 0.35), conducts at a 1.48 V rail
+xprep ls_out precharge_n baseline vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, covers ls_out near the rail at ff_hot
 
 * track switch across two thirds
-xtrkn tap track baseline vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrkn tap track baseline vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the precharge switch
 xtrkp tap track_n baseline vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
