@@ -104,3 +104,41 @@ Plan review
      - moderate
      - A nominal 0.70 us.
      - Row tau_us, and the crossing runs listed in ``signoff/pending``.
+
+Second review
+-------------
+
+A second reading of the plan found two more cases. Each was run on the
+first-cut transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A wake-up on a rail that has already drooped to 1.48 V, at ss and -40 C,
+       leaves the tracker switches little gate drive, so the baseline could
+       stall above ls_out. No bench started from a drooped rail.
+     - serious
+     - The precharge and track switches are transmission gates of lvt devices,
+       and a wake bench holds the rail at 1.48 V before enable with data
+       running. The first valid bit came at 1.57 us, with no error after
+       ready.
+     - Project row wake_drooped_us (bench wake_drooped, ss_cold, 1.48 V).
+   * - S2
+     - With the bench clock running in power-down, the sequencer's flip-flops
+       would keep switching and draw microamps from vccd that neither
+       power-down figure shows.
+     - serious
+     - A kit AND gate stops the clock of the sequencer and of the restorer's
+       clock gate while enable is low. The power-down bench prints the vccd
+       current with the clock running (vccd_clock_na). The sequencer itself
+       runs in d_cosim and draws nothing there, so its own leakage waits for
+       the synthesised netlist.
+     - Figure powerdown.vccd_clock_na (2.7 nA at tt, schematic), and row
+       sequencer_leakage, listed as not built.

@@ -1,0 +1,28 @@
+* extractor gain and bandwidth
+.include $ROOT/tb/supply.inc
+
+* differential input about the level shifter's own operating point
+vrail vdd 0 {vdd}
+vgnd vss 0 0
+von on vss 1
+ven bias_en vss {vdd}
+vlow low vss 0
+xref vdd iref vss on reference
+xbias vdd vss iref bias_en vbn bias_mirror
+xshift vdd vss vbn ls_dc level_shifter
+vsig ls_out ls_dc dc 0 ac 0.5
+vbase ls_dc baseline dc 0 ac 0.5
+xext vdd vss ls_out baseline vbn outp outn extractor
+xrest vdd vss outp outn low vbn bias_en rx restorer
+
+.control
+set num_threads=1
+ac dec 20 100k 1g
+let gain = vm(outp,outn)
+meas ac extractor_gain find gain at=100k
+let corner = extractor_gain/sqrt(2)
+meas ac pole_hz when gain=corner fall=1
+let pole_mhz = pole_hz/1e6
+print pole_mhz
+.endc
+.end

@@ -1,0 +1,26 @@
+* level shifter gain to 20 MHz
+.include $ROOT/tb/supply.inc
+
+* rail with a small-signal source, extractor and tracker as the load
+vrail vdd 0 dc {vdd} ac 1
+vgnd vss 0 0
+von on vss 1
+ven bias_en vss {vdd}
+vlow low vss 0
+xref vdd iref vss on reference
+xbias vdd vss iref bias_en vbn bias_mirror
+xshift vdd vss vbn ls_out level_shifter
+xtrack vdd vss ls_out baseline low low baseline_tracker
+xext vdd vss ls_out baseline vbn outp outn extractor
+
+.control
+set num_threads=1
+op
+let ls_ratio = v(ls_out)/v(vdd)
+let load_vsg_v = v(vdd) - v(ls_out)
+print ls_ratio load_vsg_v
+ac dec 20 100k 100meg
+meas ac ls_gain_20mhz find vm(ls_out) at=20meg
+meas ac ls_gain_1mhz find vm(ls_out) at=1meg
+.endc
+.end
