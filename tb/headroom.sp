@@ -23,7 +23,8 @@ let vds_tail = v(xext.tail)
 let vdsat_tail = @m.xext.xtail1.msky130_fd_pr__nfet_01v8[vdsat]
 let tail_margin_mv = (vds_tail - vdsat_tail)*1000
 let load_vsg_v = v(vdd) - v(ls_out)
-print vds_tail vdsat_tail
+let tail_ua = 4e6*@m.xext.xtail1.msky130_fd_pr__nfet_01v8[id]
+print vds_tail vdsat_tail tail_ua
 print tail_margin_mv load_vsg_v
 .endc
 .end

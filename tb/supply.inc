@@ -6,9 +6,11 @@ cdecap die vss 2n
 .ends
 
 * 5 uA reference through a pfet mirror, so the iref pin sees a real compliance
+* The mirror is lvt and wide because a standard pfet needs more VSG than a 1.48 V rail
+* gives at ss and -40 C, and would starve the macro of bias there.
 .subckt reference vdd iref vss on
-xdiode pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xout iref pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xout iref pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 gset pg vss on vss 5u
 .ends
 
