@@ -59,6 +59,13 @@ The worst corner is given for each row.
 | Restorer gap, clock high | ≤ 10 mV | 2.5 mV | ss_cold |
 | Restorer gap, clock low | ≥ 50 mV | 77 mV | ss_cold |
 
+![Rail and decoded stream at ss_cold](doc/plots/link_ss_cold.png)
+
+The plot shows the rail at the macro's pin through the whole link run at
+ss_cold, with the droop starting under the counted pattern, and 1 us of rx_data
+against the sent half-symbols. It comes from the schematic, from the same
+signoff run, and `make plots` draws it again (it needs matplotlib).
+
 The headroom bench also prints the level shifter load's VSG, 0.73 V at ss_cold
 on a 1.48 V rail. Rows that are not built yet (the model, the sequencer's own
 bench and reset test, the flow) and the parts still to come (the drawn core,
