@@ -17,6 +17,7 @@ xrest vdd vss outp outn low vbn bias_en rx restorer
 
 .control
 set num_threads=1
+save v(outp) v(outn)
 ac dec 20 100k 1g
 let gain = vm(outp,outn)
 meas ac extractor_gain find gain at=100k

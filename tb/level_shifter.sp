@@ -19,6 +19,7 @@ op
 let ls_ratio = v(ls_out)/v(vdd)
 let load_vsg_v = v(vdd) - v(ls_out)
 print ls_ratio load_vsg_v
+save v(ls_out) v(vdd)
 ac dec 20 100k 100meg
 meas ac ls_gain_20mhz find vm(ls_out) at=20meg
 meas ac ls_gain_1mhz find vm(ls_out) at=1meg

@@ -16,6 +16,6 @@ gset pg vss on vss 5u
 
 * 20 MHz clock through a kit buffer
 .subckt bench_clock vccd vss out
-vsrc raw vss pulse(0 1.8 0 1n 1n 24n 50n)
+vsrc raw vss pulse(0 {vdd} 0 1n 1n 24n 50n)
 xbuf raw vss vss vccd vccd out sky130_fd_sc_hd__buf_2
 .ends
