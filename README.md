@@ -38,9 +38,11 @@ from it passes a kit buffer inside the macro before it reaches an analog block.
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet). All were
-made by one `signoff run signoff/kea_rail.toml -j 8` of commit c9af73a on
-2026-12-23, which took 91 s of wall time on 8 cores and ended SIGNOFF OPEN.
-The worst corner is given for each row.
+made by the `signoff run signoff/kea_rail.toml` inside one `.ci/run` of commit
+54f68c7, in a fresh clone on 2026-12-23, which ended SIGNOFF OPEN. That CI run
+took 1 min 29 s in all on 8 cores (installs, build, 67 tests and the sign-off),
+and CI prints its elapsed time as its last line. The worst corner is given for
+each row.
 
 | Row | Limit | Figure | Worst corner |
 |---|---|---|---|
@@ -56,22 +58,45 @@ The worst corner is given for each row.
 | Extractor tail margin at a 1.48 V rail | ≥ 0 mV | 95 mV | ss_cold |
 | Baseline tracker time constant | 0.5 to 1 us | 0.55 to 0.84 us | ff_hot |
 | Level shifter gain at 20 MHz | ≥ 0.9 | 0.947 | ff_hot |
+| Extractor differential gain | ≥ 4 | 4.34 | ff_hot |
 | Restorer gap, clock high | ≤ 10 mV | 2.5 mV | ss_cold |
 | Restorer gap, clock low | ≥ 50 mV | 77 mV | ss_cold |
+| Bias line in power-down | ≤ 10 mV | 0.46 mV | ff_hot |
+
+The logic supply figure leaves out the sequencer, which runs in d_cosim and
+draws no current in ngspice. Its own leakage needs the synthesised netlist.
 
 ![Rail and decoded stream at ss_cold](doc/plots/link_ss_cold.png)
 
 The plot shows the rail at the macro's pin through the whole link run at
 ss_cold, with the droop starting under the counted pattern, and 1 us of rx_data
-against the sent half-symbols. It comes from the schematic, from the same
-signoff run, and `make plots` draws it again (it needs matplotlib).
+against the sent half-symbols. It comes from the schematic, from a signoff run of
+commit c9af73a. The macro has not changed since, and the benches changed only in
+the bench clock's amplitude, which now follows the corner's supply. `make plots`
+draws it again (it needs matplotlib).
 
 The headroom bench also prints the level shifter load's VSG, 0.73 V at ss_cold
-on a 1.48 V rail. Rows that are not built yet (the model, the sequencer's own
-bench and reset test, the flow) and the parts still to come (the drawn core,
-the planted faults, the crossing runs) are listed in `signoff/pending`, which CI
-prints. The whole CI run, with installs, build, tests and sign-off, prints its
-elapsed time as its last line.
+on a 1.48 V rail, and the tail current, 17.9 uA there.
+
+Rows that are not built yet (the model, the sequencer's own bench and reset
+test, the flow) and the parts still to come (the drawn core, the planted
+faults, the crossing runs) are listed in `signoff/pending`, which CI prints.
+
+## Run times
+
+The sign-off's spec check took 75 s of wall time in the CI run above, with its
+runs spread over 8 cores. Each run's own wall time, read from its log files,
+was:
+
+| Bench | Seconds a run | Runs |
+|---|---|---|
+| link | 65 to 75 | 3 corners |
+| wake | 22 to 28 | 3 corners |
+| wake_drooped | 26 | ss_cold at 1.48 V |
+| tracker | 19 to 22 | 3 corners |
+| powerdown | 5 to 6 | 3 corners |
+| offset | 1 to 2 | 30 mismatch samples at tt |
+| restorer, level_shifter, extractor, bias_mirror, headroom | 2 or less | 3 corners (headroom: ss_cold at 1.48 V) |
 
 ## Quick start
 
