@@ -127,8 +127,8 @@ first-cut transistors.
      - serious
      - The precharge and track switches are transmission gates of lvt devices,
        and a wake bench holds the rail at 1.48 V before enable with data
-       running. The first valid bit came at 1.57 us, with no error after
-       ready.
+       running. On the schematic the first valid bit came at 1.57 us, with no
+       error after ready (CI run of commit 54f68c7).
      - Project row wake_drooped_us (bench wake_drooped, ss_cold, 1.48 V).
    * - S2
      - With the bench clock running in power-down, the sequencer's flip-flops
@@ -140,5 +140,6 @@ first-cut transistors.
        current with the clock running (vccd_clock_na). The sequencer itself
        runs in d_cosim and draws nothing there, so its own leakage waits for
        the synthesised netlist.
-     - Figure powerdown.vccd_clock_na (2.7 nA at tt, schematic), and row
+     - Project row powerdown_vccd_clock_na (2.7 nA at tt and 4.9 nA at
+       ss_cold on the schematic, CI run of commit 54f68c7), and row
        sequencer_leakage, listed as not built.
