@@ -4,11 +4,9 @@
 * differential input about the level shifter's own operating point
 vrail vdd 0 {vdd}
 vgnd vss 0 0
-von on vss 1
 ven bias_en vss {vdd}
 vlow low vss 0
-xref vdd iref vss on reference
-xbias vdd vss iref bias_en vbn bias_mirror
+xbias vdd vss bias_en vbn bench_bias
 xshift vdd vss vbn ls_dc level_shifter
 vsig ls_out ls_dc dc 0 ac 0.5
 vbase ls_dc baseline dc 0 ac 0.5

@@ -4,11 +4,9 @@
 * front end from the blocks' own subcircuits, biased as in the macro
 vrail vdd 0 {vdd}
 vgnd vss 0 0
-von on vss 1
 ven bias_en vss {vdd}
 vlow low vss 0
-xref vdd iref vss on reference
-xbias vdd vss iref bias_en vbn bias_mirror
+xbias vdd vss bias_en vbn bench_bias
 xshift vdd vss vbn ls_out level_shifter
 xtrack vdd vss ls_out baseline low low baseline_tracker
 xext vdd vss ls_out baseline vbn outp outn extractor

@@ -5,12 +5,10 @@
 vdc raildc vss {vdd}
 vramp vdd raildc pwl(0 0 0.2u 0 0.7u -0.05 2.7u 0.05 4.7u -0.05)
 vgnd vss 0 0
-von on vss 1
 ven bias_en vss {vdd}
 vdecide clk vss {vdd}
 vlow low vss 0
-xref vdd iref vss on reference
-xbias vdd vss iref bias_en vbn bias_mirror
+xbias vdd vss bias_en vbn bench_bias
 xshift vdd vss vbn ls_out level_shifter
 xext vdd vss ls_out baseline vbn outp outn extractor
 xrest vdd vss outp outn clk vbn bias_en rx restorer
@@ -27,8 +25,9 @@ alter vbase dc = base
 save v(rx) v(vdd) v(raildc)
 tran 2n 4.7u
 let step = v(vdd) - v(raildc)
-meas tran rise_v find step when v(rx)=0.9 rise=1 from=0.7u
-meas tran fall_v find step when v(rx)=0.9 fall=1 from=2.7u
+let half = v(raildc)/2
+meas tran rise_v find step when v(rx)=half rise=1 from=0.7u
+meas tran fall_v find step when v(rx)=half fall=1 from=2.7u
 let vos_mv = 500*(rise_v + fall_v)
 let gap_mv = 1000*(rise_v - fall_v)
 print vos_mv gap_mv

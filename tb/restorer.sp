@@ -4,10 +4,8 @@
 * extractor-level input about its common mode, triangle of +-100 mV
 vrail vdd 0 {vdd}
 vgnd vss 0 0
-von on vss 1
 ven bias_en vss {vdd}
-xref vdd iref vss on reference
-xbias vdd vss iref bias_en vbn bias_mirror
+xbias vdd vss bias_en vbn bench_bias
 vcm cm vss {vdd-0.15}
 vdiff diff vss pwl(0 -0.1 2u 0.1 4u -0.1)
 epos inp cm diff vss 0.5

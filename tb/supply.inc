@@ -14,6 +14,13 @@ xout iref pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58
 gset pg vss on vss 5u
 .ends
 
+* block benches' bias: the reference into the macro's own bias mirror
+.subckt bench_bias vdd vss bias_en vbn
+von on vss 1
+xref vdd iref vss on reference
+xbias vdd vss iref bias_en vbn bias_mirror
+.ends
+
 * 20 MHz clock through a kit buffer
 .subckt bench_clock vccd vss out
 vsrc raw vss pulse(0 {vdd} 0 1n 1n 24n 50n)
