@@ -1,7 +1,7 @@
 * extractor gain and bandwidth
 .include $ROOT/tb/supply.inc
 
-* differential input about the level shifter's own operating point
+* differential input about the level shifter's own operating point, every block on vbn
 vrail vdd 0 {vdd}
 vgnd vss 0 0
 ven bias_en vss {vdd}
@@ -12,6 +12,15 @@ vsig ls_out ls_dc dc 0 ac 0.5
 vbase ls_dc baseline dc 0 ac 0.5
 xext vdd vss ls_out baseline vbn outp outn extractor
 xrest vdd vss outp outn low vbn bias_en rx restorer
+xtrack vdd vss ls_dc tracked low low baseline_tracker
+
+* estimated wire loads, as in the macro
+cwvbn vbn vss 40f
+cwls ls_out vss 20f
+cwbase baseline vss 15f
+cwoutp outp vss 15f
+cwoutn outn vss 15f
+cwrx rx vss 10f
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 * level shifter gain to 20 MHz
 .include $ROOT/tb/supply.inc
 
-* rail with a small-signal source, extractor and tracker as the load
+* rail with a small-signal source, every block on vbn as in the macro
 vrail vdd 0 dc {vdd} ac 1
 vgnd vss 0 0
 ven bias_en vss {vdd}
@@ -10,6 +10,15 @@ xbias vdd vss bias_en vbn bench_bias
 xshift vdd vss vbn ls_out level_shifter
 xtrack vdd vss ls_out baseline low low baseline_tracker
 xext vdd vss ls_out baseline vbn outp outn extractor
+xrest vdd vss outp outn low vbn bias_en rx restorer
+
+* estimated wire loads, as in the macro
+cwvbn vbn vss 40f
+cwls ls_out vss 20f
+cwbase baseline vss 15f
+cwoutp outp vss 15f
+cwoutn outn vss 15f
+cwrx rx vss 10f
 
 .control
 set num_threads=1

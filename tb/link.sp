@@ -7,11 +7,15 @@ ven enable vss pwl(0 0 100n 0 101n {vdd})
 
 .control
 set num_threads=1
-save v(rx_data) v(vccd) v(ready) v(enable) i(vana)
+save v(rx_data) v(vccd) v(ready) v(enable) i(vana) i(vlogic) i(vrefsup)
 tran 1n 14.75u
 meas tran idd avg i(vana) from=2u to=14.7u
+meas tran ilogic avg i(vlogic) from=2u to=14.7u
+meas tran ireference avg i(vrefsup) from=2u to=14.7u
 let idd_ua = idd*1e6
-print idd_ua
+let vccd_ua = ilogic*1e6
+let reference_ua = ireference*1e6
+print idd_ua vccd_ua reference_ua
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

@@ -18,7 +18,8 @@ vlogic rail vccd 0
 
 * reference, clock and reset
 von on vss 1
-xref rail iref vss on reference
+vrefsup rail refsup 0
+xref refsup iref vss on reference
 xclk rail vss clk bench_clock
 vrst rst_n vss pwl(0 0 20n 0 21n {vdd})
 
