@@ -1,0 +1,14 @@
+Level shifter gain with the restorer on vbn
+===========================================
+
+The level shifter bench first left the restorer off the bias line. With the
+first restorer on vbn as in the macro, the rail coupled into vbn at 20 MHz
+through the hold current source, and the level shifter's gain at 20 MHz was
+0.883 at ss_cold against the 0.9 row (signoff sim of the loaded bench on a copy
+with the first restorer, schematic).
+
+Every block bench now carries every block on vbn and the macro's estimated wire
+loads. With the restorer's hold current gone from vbn, the gain at 20 MHz is
+0.941 to 0.953 at the three corners and 0.949 at ss_cold on 1.48 V (signoff sim
+of the level shifter bench at commit bc4c63d, schematic). Row
+ls_gain_20mhz_low holds the low-rail case.
