@@ -17,8 +17,7 @@ xclkgate clk_seq clk_en_i vss vss vccd vccd clk_gated sky130_fd_sc_hd__dlclkp_1
 xbias vdd vss iref bias_en_i vbn bias_mirror
 xshift vdd vss vbn ls_out level_shifter
 xtrack vdd vss ls_out baseline precharge_i track_i baseline_tracker
-xextract vdd vss ls_out baseline vbn outp outn extractor
-xrestore vdd vss outp outn clk_gated vbn bias_en_i rx restorer
+xcore vdd vss ls_out baseline vbn clk_gated bias_en_i rx core
 
 * output buffer
 xbufrx rx vss vss vccd vccd rx_data sky130_fd_sc_hd__buf_2
@@ -27,8 +26,6 @@ xbufrx rx vss vss vccd vccd rx_data sky130_fd_sc_hd__buf_2
 cwvbn vbn vss 40f
 cwls ls_out vss 20f
 cwbase baseline vss 15f
-cwoutp outp vss 15f
-cwoutn outn vss 15f
 cwrx rx vss 10f
 cwclk clk_gated vss 15f
 cwbias bias_en_i vss 20f

@@ -1,5 +1,10 @@
 * extractor gain and bandwidth
 .include $ROOT/tb/supply.inc
+.include $ROOT/spice/extractor.spice
+.include $ROOT/spice/restorer.spice
+
+* The blocks above are schematics, and so are this bench's figures. The drawn
+* core is judged in its own configuration and in the macro benches.
 
 * differential input about the level shifter's own operating point, every block on vbn
 vrail vdd 0 {vdd}

@@ -1,5 +1,10 @@
 * extractor tail headroom
 .include $ROOT/tb/supply.inc
+.include $ROOT/spice/extractor.spice
+.include $ROOT/spice/restorer.spice
+
+* The blocks above are schematics, and so are this bench's figures. The drawn
+* core is judged in its own configuration and in the macro benches.
 
 * front end from the blocks' own subcircuits, biased as in the macro
 vrail vdd 0 {vdd}

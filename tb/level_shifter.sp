@@ -1,5 +1,10 @@
 * level shifter gain to 20 MHz
 .include $ROOT/tb/supply.inc
+.include $ROOT/spice/extractor.spice
+.include $ROOT/spice/restorer.spice
+
+* The blocks above are schematics, and so are this bench's figures. The drawn
+* core is judged in its own configuration and in the macro benches.
 
 * rail with a small-signal source, every block on vbn as in the macro
 vrail vdd 0 dc {vdd} ac 1

@@ -10,8 +10,7 @@ vdecide clk vss {vdd}
 vlow low vss 0
 xbias vdd vss bias_en vbn bench_bias
 xshift vdd vss vbn ls_out level_shifter
-xext vdd vss ls_out baseline vbn outp outn extractor
-xrest vdd vss outp outn clk vbn bias_en rx restorer
+xcore vdd vss ls_out baseline vbn clk bias_en rx core
 crx rx vss 5f
 
 * baseline held at the level shifter's own operating point

@@ -1,5 +1,10 @@
 * restorer decide and hold thresholds
 .include $ROOT/tb/supply.inc
+.include $ROOT/spice/extractor.spice
+.include $ROOT/spice/restorer.spice
+
+* The blocks above are schematics, and so are this bench's figures. The drawn
+* core is judged in its own configuration and in the macro benches.
 
 * every block on vbn
 vrail vdd 0 {vdd}
