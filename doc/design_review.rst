@@ -143,3 +143,84 @@ first-cut transistors.
      - Project row powerdown_vccd_clock_na (2.7 nA at tt and 4.9 nA at
        ss_cold on the schematic, CI run of commit 54f68c7), and row
        sequencer_leakage, listed as not built.
+
+Review of the first cut
+-----------------------
+
+A reading of the first-cut netlists and benches, with the shortest simulation
+for each suspicion, found three faults that no row showed and four lesser
+points. Each was run again on the schematic before and after its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The restorer's hold gap followed the supply, because its latch current
+       flowed through an nfet pair stacked under load nodes one lvt VSG below
+       the rail. At ss_cold on a 1.48 V rail the hold gap was 38.0 mV on the
+       restorer bench fed at the extractor's output level.
+     - serious
+     - The hold hysteresis comes from a cross-coupled lvt pfet pair switched to
+       the rail while the clock is low, set by width ratio. The restorer bench
+       is fed from a balanced extractor's output level and sweeps +-300 mV.
+       Hold gap 85.2 mV at ss_cold on 1.48 V (schematic).
+     - Rows hold_gap_mv and decide_gap_mv at the three corners, and
+       hold_gap_low_mv and decide_gap_low_mv at ss_cold on 1.48 V. On the
+       drawn core, rows core_hold_gap_mv, core_decide_gap_mv and their
+       1.48 V twins in the core configuration.
+   * - D2
+     - The clocked 10 uA hold current kicked vbn, and through the level
+       shifter's sink ls_out. The disturb bench read 23.1 mV peak to peak on
+       ls_out less baseline at tt with a still rail.
+     - serious
+     - The restorer takes no clocked current from vbn (see D1), which saves
+       10 uA. The same bench reads 0.074 mV at tt (schematic). The clock net
+       drives one switch gate in the core and no inverse of it.
+     - Row ls_disturb_mv (2 mV at every corner) on the disturb bench, a macro
+       bench that simulates the extracted core.
+   * - D3
+     - The level shifter's gain bench left the restorer off vbn. With the
+       first restorer there, the gain at 20 MHz was 0.883 at ss_cold.
+     - serious
+     - Every block bench carries every block on vbn and the macro's wire
+       loads. The gain is 0.942 to 0.953 at the corners and 0.949 at ss_cold
+       on 1.48 V (schematic).
+     - Rows ls_gain_20mhz and ls_gain_20mhz_low.
+   * - L1
+     - The extractor bench had no output wire loads, so its pole read high.
+     - minor
+     - The bench carries the restorer and 15 fF on each output. The pole is
+       175 to 218 MHz on the schematic, so the 33 MHz ripple passes the
+       extractor unfiltered. A pole below the ripple would need about 0.4 pF
+       on each 22 kOhm load and add an 8 ns time constant to the decision at
+       every corner. It is not placed, because the 10 mV clock kick that D2
+       removed leaves the ripple's 13.5 mV inside the margin, and the delay
+       budget is kept for the extracted core.
+     - Row errors at every corner, with the full ripple.
+   * - L2
+     - The extractor tail carries 9% less than its 20 uA at 1.48 V and
+       ss_cold, because its units see 0.17 V where the mirror diode sees
+       0.71 V.
+     - minor
+     - Not mended, and stated. The headroom bench prints 17.9 uA there, and
+       the extractor gain falls from 5.42 at 1.7 V to 4.93 at 1.48 V at
+       ss_cold, still above the row's 4 (schematic).
+     - Rows tail_margin_mv and errors at ss_cold through the droop.
+   * - L3
+     - ls_out sits at 0.57 of the rail at ss_cold and 0.81 at ff_hot, which a
+       user must know.
+     - minor
+     - The level shifter bench prints ls_ratio, and the README states it.
+     - The level shifter bench.
+   * - L4
+     - idd_ua reads the analog pin alone.
+     - minor
+     - The link bench also prints the logic pin's current (vccd_ua) and the
+       bench reference's (reference_ua), and the README says so.
+     - The link bench.
