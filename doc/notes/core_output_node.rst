@@ -1,0 +1,21 @@
+Restorer output node in the drawn core
+======================================
+
+With the first drawing of the core, the core_gap bench missed its decide gap
+rows at ss_cold on the extracted netlist. It gave 2.24 mV at 1.7 V and
+2.77 mV at 1.48 V against a limit of 2 mV, where the schematic gives 0.59 mV
+and 0.82 mV. The bench ramps the input at 20 mV/us, so any delay of the
+restorer's output widens the gap it measures. Taking the wiring capacitance of
+one net at a time out of the extracted netlist showed that out, the node
+between the quarter-size mirrors and the first inverter, carried most of it.
+It had 13.6 fF of wiring, 3 fF of that to out_n, and without it the gap fell to
+0.79 mV.
+
+The first inverter's gates had been drawn in the channels below the nmos row
+and above the pmos row, so out ran through all three restorer channels on a
+long metal3 column beside out_n. Both halves of that inverter are now drawn
+upside down in their rows, which puts their gates in the middle channel next to
+the mirror drains, and the tracks of out sit closest to the rows. Its wiring is
+now 5.1 fF. On the extracted core at ss_cold the decide gap is 1.20 mV at
+1.7 V and 1.68 mV at 1.48 V. The low-rail row keeps only 0.3 mV of margin, so
+out should stay this short through later edits.

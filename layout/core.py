@@ -1,0 +1,410 @@
+# Layout core
+
+import argparse
+import math
+import pathlib
+
+import gdstk
+
+GRID = 0.005
+
+NWELL = (64, 20)
+DIFF_TAP = (65, 44)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+M1 = (68, 20)
+VIA1 = (68, 44)
+M2 = (69, 20)
+VIA2 = (69, 44)
+M3 = (70, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+LABEL = {M2: (69, 5), M3: (70, 5)}
+PIN = {M2: (69, 16), M3: (70, 16)}
+
+TRACK_WIDTH = 0.3
+TRACK_PITCH = 0.6
+STUB_WIDTH = 0.29
+COLUMN_WIDTH = 0.4
+TAP_HEIGHT = 0.41
+TAP_GAP = 0.6
+BAR_WIDTH = 2.0
+
+# extractor rows, left to right
+DUMMY = {"g": "vss", "l": "vss", "r": "vss"}
+FINGER_P = {"g": "ls_out", "l": "outn", "r": "tail_e"}
+FINGER_N = {"g": "baseline", "l": "outp", "r": "tail_e"}
+TAIL_E = {"g": "vbn", "l": "tail_e", "r": "vss"}
+
+EXTRACTOR_TAILS = [
+    ("xtail1", "kr_n_w5_l1", TAIL_E, ""),
+    ("xtail2", "kr_n_w5_l1", TAIL_E, ""),
+    ("xtail3", "kr_n_w5_l1", TAIL_E, "m"),
+    ("xtail4", "kr_n_w5_l1", TAIL_E, "m"),
+]
+
+EXTRACTOR_PAIR = [
+    ("xdummy1", "kr_nlvt_w5_l1", DUMMY, ""),
+    ("xinp1", "kr_nlvt_w5_l1", FINGER_P, ""),
+    ("xinn1", "kr_nlvt_w5_l1", FINGER_N, ""),
+    ("xinn2", "kr_nlvt_w5_l1", FINGER_N, "m"),
+    ("xinp2", "kr_nlvt_w5_l1", FINGER_P, "m"),
+    ("xinp3", "kr_nlvt_w5_l1", FINGER_P, ""),
+    ("xinn3", "kr_nlvt_w5_l1", FINGER_N, ""),
+    ("xinn4", "kr_nlvt_w5_l1", FINGER_N, "m"),
+    ("xinp4", "kr_nlvt_w5_l1", FINGER_P, "m"),
+    ("xdummy2", "kr_nlvt_w5_l1", DUMMY, "m"),
+]
+
+# Each load is split in two series halves, interleaved ABBA. The halves of one
+# load meet at their top ends, so both load nodes reach the bottom channel.
+EXTRACTOR_LOADS = [
+    ("xloadp1", "kr_res_l11p25", {"b": "outp", "t": "midp"}, ""),
+    ("xloadn1", "kr_res_l11p25", {"b": "outn", "t": "midn"}, ""),
+    ("xloadn2", "kr_res_l11p25", {"b": "vdd", "t": "midn"}, ""),
+    ("xloadp2", "kr_res_l11p25", {"b": "vdd", "t": "midp"}, ""),
+]
+
+# restorer rows, left to right
+# Flags: m mirrors a body about its own axis, t turns it against its row. The
+# first inverter is turned in both rows so that out, the slowest node, stays in
+# the channel between them.
+RESTORER_N = [
+    ("xo2n", "kr_n_w0p5_l0p15", {"g": "out_n", "l": "rx", "r": "vss"}, ""),
+    ("xbinvn", "kr_n_w0p5_l0p15", {"g": "bias_en", "l": "bias_n", "r": "vss"}, ""),
+    ("xo1n", "kr_n_w0p5_l0p15", {"g": "out", "l": "out_n", "r": "vss"}, "mt"),
+    ("xclampo", "kr_n_w0p5_l0p15", {"g": "bias_n", "l": "out", "r": "vss"}, "m"),
+    ("xmout", "kr_n_w1_l0p5", {"g": "m", "l": "out", "r": "vss"}, ""),
+    ("xinp", "kr_n_w4_l0p5", {"g": "outp", "l": "a", "r": "tail_r"}, ""),
+    ("xtail1", "kr_n_w5_l1", {"g": "vbn", "l": "vss", "r": "tail_r"}, ""),
+    ("xtail2", "kr_n_w5_l1", {"g": "vbn", "l": "vss", "r": "tail_r"}, "m"),
+    ("xinn", "kr_n_w4_l0p5", {"g": "outn", "l": "b", "r": "tail_r"}, "m"),
+    ("xmdiode", "kr_n_w1_l0p5", {"g": "m", "l": "m", "r": "vss"}, "m"),
+    ("xclampm", "kr_n_w0p5_l0p15", {"g": "bias_n", "l": "m", "r": "vss"}, ""),
+]
+
+RESTORER_P = [
+    ("xo2p", "kr_p_w1_l0p15", {"g": "out_n", "l": "rx", "r": "vdd"}, ""),
+    ("xbinvp", "kr_p_w1_l0p15", {"g": "bias_en", "l": "bias_n", "r": "vdd"}, ""),
+    ("xo1p", "kr_p_w1_l0p15", {"g": "out", "l": "out_n", "r": "vdd"}, "mt"),
+    ("xmira", "kr_plvt_w0p5_l0p5", {"g": "a", "l": "out", "r": "vdd"}, ""),
+    ("xclampa", "kr_p_w0p5_l0p15", {"g": "bias_en", "l": "a", "r": "vdd"}, "m"),
+    ("xloada", "kr_plvt_w2_l0p5", {"g": "a", "l": "a", "r": "vdd"}, ""),
+    ("xcrossap", "kr_plvt_w1_l0p5", {"g": "b", "l": "a", "r": "vdd"}, ""),
+    ("xholdap", "kr_plvt_w8_l0p5", {"g": "b", "l": "a", "r": "hsrc"}, ""),
+    ("xholdsw", "kr_plvt_w4_l0p35", {"g": "clk_gated", "l": "hsrc", "r": "vdd"}, ""),
+    ("xholdbp", "kr_plvt_w8_l0p5", {"g": "a", "l": "b", "r": "hsrc"}, "m"),
+    ("xcrossbp", "kr_plvt_w1_l0p5", {"g": "a", "l": "b", "r": "vdd"}, "m"),
+    ("xloadb", "kr_plvt_w2_l0p5", {"g": "b", "l": "b", "r": "vdd"}, "m"),
+    ("xclampb", "kr_p_w0p5_l0p15", {"g": "bias_en", "l": "b", "r": "vdd"}, ""),
+    ("xmirb", "kr_plvt_w0p5_l0p5", {"g": "b", "l": "m", "r": "vdd"}, "m"),
+]
+
+# rows bottom to top: name, devices, flipped (gate side down), centre pair, tie, gap
+# A flipped row has its tie strip below it, any other above. The load row keeps
+# the resistor implant (rpm) 0.84 um apart.
+ROWS = [
+    ("extractor tails", EXTRACTOR_TAILS, True, ("xtail2", "xtail3"), "ptap", 0.5),
+    ("extractor pair", EXTRACTOR_PAIR, False, ("xinp2", "xinp3"), "ptap", 0.5),
+    ("extractor loads", EXTRACTOR_LOADS, False, ("xloadn1", "xloadn2"), "ptap", 0.9),
+    ("restorer nmos", RESTORER_N, True, ("xtail1", "xtail2"), "ptap", 0.5),
+    ("restorer pmos", RESTORER_P, False, ("xholdsw", "xholdsw"), "ntap", 0.5),
+]
+
+# Nets that reach more than one channel zone meet on a metal3 column. The
+# differential pairs sit mirrored about the axis like their devices.
+COLUMNS = {
+    "tail_e": 0.0,
+    "outp": -1.2,
+    "outn": 1.2,
+    "a": -3.0,
+    "b": 3.0,
+    "m": 6.0,
+    "out": -8.8,
+    "bias_n": -10.4,
+    "out_n": -12.2,
+    "bias_en": -13.8,
+    "rx": -15.4,
+    "vbn": -17.0,
+}
+
+# Tracks of these nets sit next to their rows, for the shortest stubs.
+NEAR = ["out"]
+
+# port tracks by channel zone, and the edge each leaves from
+# vbn stays in the lower channels and clk_gated in the top one, so the two never
+# cross and no shield is drawn.
+PORTS = {
+    (0, "high", "vbn"): "left",
+    (2, "low", "ls_out"): "left",
+    (2, "low", "baseline"): "left",
+    (3, "high", "bias_en"): "left",
+    (5, "low", "clk_gated"): "left",
+    (4, "low", "rx"): "left",
+}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Layout:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def cuts(self, layer, size, space, x0, y0, x1, y1):
+        """Fill a box with a centred array of square cuts."""
+        nx = max(1, int((x1 - x0 - size) // (size + space)) + 1)
+        ny = max(1, int((y1 - y0 - size) // (size + space)) + 1)
+        span_x = nx * size + (nx - 1) * space
+        span_y = ny * size + (ny - 1) * space
+        left = snap((x0 + x1 - span_x) / 2)
+        bottom = snap((y0 + y1 - span_y) / 2)
+        for i in range(nx):
+            for j in range(ny):
+                x = left + i * (size + space)
+                y = bottom + j * (size + space)
+                self.rect(layer, x, y, x + size, y + size)
+
+    def via1(self, x, y):
+        self.rect(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+    def via2(self, x, y):
+        self.rect(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+    def label(self, layer, text, x, y, x0, y0, x1, y1):
+        self.rect(PIN[layer], x0, y0, x1, y1)
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+
+def transform(box, origin, flipped, mirrored):
+    (x0, y0), (x1, y1) = box
+    sy = -1 if flipped else 1
+    sx = -1 if mirrored else 1
+    xs = sorted((origin[0] + sx * x0, origin[0] + sx * x1))
+    ys = sorted((origin[1] + sy * y0, origin[1] + sy * y1))
+    return xs[0], ys[0], xs[1], ys[1]
+
+
+def terminals(body):
+    """Name the metal1 pads of a generated body by where they sit."""
+    pads = [p.bounding_box() for p in body.polygons if (p.layer, p.datatype) == M1]
+    pads.sort(key=lambda b: (b[0][1] + b[1][1], b[0][0]))
+    if len(pads) == 2:
+        return {"b": pads[0], "t": pads[1]}
+    sides = sorted(pads[:2], key=lambda b: b[0][0])
+    return {"l": sides[0], "r": sides[1], "g": pads[2]}
+
+
+def reference(body, origin, flipped, mirrored):
+    rotation = math.pi if mirrored else 0
+    reflect = flipped != mirrored
+    return gdstk.Reference(body, (snap(origin[0]), snap(origin[1])), rotation=rotation, x_reflection=reflect)
+
+
+def height(body):
+    (_, y0), (_, y1) = body.bounding_box()
+    return y1 - y0
+
+
+def pin_up(pin, flipped):
+    return (pin in ("g", "t")) != flipped
+
+
+def orientation(row_flipped, flags):
+    return row_flipped != ("t" in flags), "m" in flags
+
+
+def zone_of(index, pin, flipped):
+    """Pads going up land in the low zone of the channel above, pads going down in the high zone below."""
+    return (index + 1, "low") if pin_up(pin, flipped) else (index, "high")
+
+
+def place_row(bodies, devices, centre_pair, gap):
+    """Give each device an x centre, with the centre pair about x = 0."""
+    xs = {}
+    x = 0.0
+    previous = None
+    for name, body_name, _, _ in devices:
+        (bx0, _), (bx1, _) = bodies[body_name].bounding_box()
+        half = (bx1 - bx0) / 2
+        if previous is not None:
+            x += previous + gap + half
+        xs[name] = x
+        previous = half
+    shift = (xs[centre_pair[0]] + xs[centre_pair[1]]) / 2
+    return {name: snap(x - shift) for name, x in xs.items()}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--devices", required=True)
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args()
+
+    # read device bodies
+    library = gdstk.Library("kea_rail_core")
+    bodies = {}
+    for path in sorted(pathlib.Path(args.devices).glob("kr_*.gds")):
+        for cell in gdstk.read_gds(str(path)).cells:
+            bodies[cell.name] = cell
+            library.add(cell)
+    print(f"core: read {len(bodies)} device bodies")
+
+    top = library.new_cell("core")
+    draw = Layout(top)
+
+    # place devices along each row
+    xs_by_row = [place_row(bodies, row[1], row[3], row[5]) for row in ROWS]
+    row_heights = [max(height(bodies[body]) for _, body, _, _ in row[1]) for row in ROWS]
+
+    # sort pads into channel zones
+    zones = {}
+    for index, (_, devices, flipped, _, _, _) in enumerate(ROWS):
+        for _, _, nets, flags in devices:
+            for pin, net in nets.items():
+                zone = zone_of(index, pin, orientation(flipped, flags)[0])
+                zones.setdefault(zone, [])
+                if net not in zones[zone]:
+                    zones[zone].append(net)
+
+    # size the supply bars beside the widest row
+    x_min = min(x for xs in xs_by_row for x in xs.values()) - 2.0
+    x_max = max(x for xs in xs_by_row for x in xs.values()) + 2.0
+    x_min = min(x_min, min(COLUMNS.values()) - 1.0)
+    x_max = max(x_max, max(COLUMNS.values()) + 1.0)
+    bar_left = (x_min - BAR_WIDTH, x_min)
+    bar_right = (x_max, x_max + BAR_WIDTH)
+    edge_left = bar_left[0] - 1.0
+    edge_right = bar_right[1] + 1.0
+
+    # stack channels and rows bottom up
+    track_y = {}
+    row_base = []
+    y = 0.0
+    for channel in range(len(ROWS) + 1):
+        y += 0.8
+        for part in ("low", "high"):
+            nets = sorted(zones.get((channel, part), []), key=lambda net: (net in NEAR) == (part == "high"))
+            for net in nets:
+                track_y[(channel, part, net)] = snap(y + TRACK_WIDTH / 2)
+                y += TRACK_PITCH
+            y += 0.2
+        y += 0.6
+        if channel < len(ROWS):
+            tap_below = ROWS[channel][2]
+            row_base.append((snap(y), tap_below))
+            y += row_heights[channel] + TAP_HEIGHT + 2 * TAP_GAP + 0.7
+    top_y = snap(y)
+
+    # place bodies on their row's base line
+    stubs = []
+    for index, ((title, devices, flipped, _, tap, _), xs) in enumerate(zip(ROWS, xs_by_row)):
+        base, tap_below = row_base[index]
+        body_bottom = base + (TAP_HEIGHT + 2 * TAP_GAP if tap_below else 0.0)
+        for name, body_name, nets, flags in devices:
+            turned, mirrored = orientation(flipped, flags)
+            body = bodies[body_name]
+            (_, by0), (_, by1) = body.bounding_box()
+            origin_y = body_bottom + by1 if turned else body_bottom - by0
+            origin = (xs[name], snap(origin_y))
+            top.add(reference(body, origin, turned, mirrored))
+            pads = terminals(body)
+            for pin, net in nets.items():
+                x0, y0, x1, y1 = transform(pads[pin], origin, turned, mirrored)
+                up = pin_up(pin, turned)
+                zone = zone_of(index, pin, turned)
+                stubs.append((net, snap((x0 + x1) / 2), y1 if up else y0, up, zone))
+
+        # substrate or well tie along the row
+        row_top = body_bottom + row_heights[index]
+        tap_y = base + TAP_GAP if tap_below else row_top + TAP_GAP
+        strip(draw, tap, tap_y, bar_left, bar_right)
+        if tap == "ntap":
+            draw.rect(NWELL, bar_left[1] + 0.5, body_bottom - 0.5, bar_right[1] + 0.3, tap_y + TAP_HEIGHT)
+        print(f"core: placed {title}, {len(devices)} bodies")
+
+    # metal1 stubs from pads to their tracks
+    reach = {}
+    for net, x, y, up, zone in stubs:
+        ty = track_y[(zone[0], zone[1], net)]
+        end = ty + 0.165 if up else ty - 0.165
+        draw.rect(M1, x - STUB_WIDTH / 2, y - (0.1 if up else -0.1), x + STUB_WIDTH / 2, end)
+        draw.via1(x, ty)
+        reach.setdefault((zone[0], zone[1], net), []).append(x)
+
+    # metal2 tracks, reaching columns, bars and port edges
+    column_y = {}
+    for (channel, part, net), ty in track_y.items():
+        xs = list(reach.get((channel, part, net), []))
+        if net in COLUMNS:
+            xs.append(COLUMNS[net])
+            column_y.setdefault(net, []).append(ty)
+        left = min(xs) - 0.3
+        right = max(xs) + 0.3
+        if net == "vss" or PORTS.get((channel, part, net)) == "left":
+            left = edge_left
+        if net == "vdd" or PORTS.get((channel, part, net)) == "right":
+            right = edge_right
+        draw.rect(M2, left, ty - TRACK_WIDTH / 2, right, ty + TRACK_WIDTH / 2)
+        if net == "vss":
+            draw.cuts(VIA2, 0.2, 0.2, bar_left[0] + 0.1, ty - 0.1, bar_left[1] - 0.1, ty + 0.1)
+        if net == "vdd":
+            draw.cuts(VIA2, 0.2, 0.2, bar_right[0] + 0.1, ty - 0.1, bar_right[1] - 0.1, ty + 0.1)
+        if net in COLUMNS:
+            draw.via2(COLUMNS[net], ty)
+
+    # metal3 columns
+    for net, ys in column_y.items():
+        x = COLUMNS[net]
+        draw.rect(M3, x - COLUMN_WIDTH / 2, min(ys) - 0.2, x + COLUMN_WIDTH / 2, max(ys) + 0.2)
+    print(f"core: {len(track_y)} tracks, {len(column_y)} columns")
+
+    # supply bars
+    draw.rect(M3, bar_left[0], 0.0, bar_left[1], top_y)
+    draw.rect(M3, bar_right[0], 0.0, bar_right[1], top_y)
+    draw.label(M3, "vss", sum(bar_left) / 2, top_y / 2, bar_left[0], 0.0, bar_left[1], top_y)
+    draw.label(M3, "vdd", sum(bar_right) / 2, top_y / 2, bar_right[0], 0.0, bar_right[1], top_y)
+
+    # port labels at the edges
+    for (channel, part, net), edge in PORTS.items():
+        ty = track_y[(channel, part, net)]
+        x = edge_left if edge == "left" else edge_right - 0.6
+        draw.label(M2, net, x + 0.3, ty, x, ty - TRACK_WIDTH / 2, x + 0.6, ty + TRACK_WIDTH / 2)
+
+    # write the library
+    out = pathlib.Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(out))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"core: wrote {out}, {x1 - x0:.2f} x {y1 - y0:.2f} um")
+
+
+def strip(draw, kind, y, bar_left, bar_right):
+    """Tie strip in local interconnect, joined to its supply bar by a via stack."""
+    if kind == "ptap":
+        x0, x1 = bar_left[0] + 0.2, bar_right[0] - 1.0
+    else:
+        x0, x1 = bar_left[1] + 1.0, bar_right[1] - 0.2
+        draw.rect(NWELL, x0 - 0.5, y - 0.5, x1 + 0.5, y + TAP_HEIGHT + 0.5)
+    y1 = y + TAP_HEIGHT
+    draw.rect(DIFF_TAP, x0, y, x1, y1)
+    draw.rect(PSDM if kind == "ptap" else NSDM, x0 - 0.125, y - 0.125, x1 + 0.125, y1 + 0.125)
+    draw.cuts(LICON, 0.17, 0.17, x0 + 0.12, y, x1 - 0.12, y1)
+    draw.rect(LI, x0, y, x1, y1)
+    bar = bar_left if kind == "ptap" else bar_right
+    draw.cuts(MCON, 0.17, 0.19, bar[0] + 0.2, y, bar[1] - 0.2, y1)
+    draw.rect(M1, bar[0] + 0.1, y, bar[1] - 0.1, y1)
+    draw.cuts(VIA1, 0.15, 0.17, bar[0] + 0.2, y + 0.06, bar[1] - 0.2, y1 - 0.06)
+    draw.rect(M2, bar[0] + 0.1, y, bar[1] - 0.1, y1)
+    draw.cuts(VIA2, 0.2, 0.2, bar[0] + 0.2, y, bar[1] - 0.2, y1)
+
+
+if __name__ == "__main__":
+    main()
