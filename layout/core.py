@@ -75,12 +75,12 @@ RESTORER_N = [
     ("xbinvn", "kr_n_w0p5_l0p15", {"g": "bias_en", "l": "bias_n", "r": "vss"}, ""),
     ("xo1n", "kr_n_w0p5_l0p15", {"g": "out", "l": "out_n", "r": "vss"}, "mt"),
     ("xclampo", "kr_n_w0p5_l0p15", {"g": "bias_n", "l": "out", "r": "vss"}, "m"),
-    ("xmout", "kr_n_w1_l0p5", {"g": "m", "l": "out", "r": "vss"}, ""),
+    ("xmout", "kr_n_w2_l0p5", {"g": "m", "l": "out", "r": "vss"}, ""),
     ("xinp", "kr_n_w4_l0p5", {"g": "outp", "l": "a", "r": "tail_r"}, ""),
     ("xtail1", "kr_n_w5_l1", {"g": "vbn", "l": "vss", "r": "tail_r"}, ""),
     ("xtail2", "kr_n_w5_l1", {"g": "vbn", "l": "vss", "r": "tail_r"}, "m"),
     ("xinn", "kr_n_w4_l0p5", {"g": "outn", "l": "b", "r": "tail_r"}, "m"),
-    ("xmdiode", "kr_n_w1_l0p5", {"g": "m", "l": "m", "r": "vss"}, "m"),
+    ("xmdiode", "kr_n_w2_l0p5", {"g": "m", "l": "m", "r": "vss"}, "m"),
     ("xclampm", "kr_n_w0p5_l0p15", {"g": "bias_n", "l": "m", "r": "vss"}, ""),
 ]
 
@@ -88,7 +88,7 @@ RESTORER_P = [
     ("xo2p", "kr_p_w1_l0p15", {"g": "out_n", "l": "rx", "r": "vdd"}, ""),
     ("xbinvp", "kr_p_w1_l0p15", {"g": "bias_en", "l": "bias_n", "r": "vdd"}, ""),
     ("xo1p", "kr_p_w1_l0p15", {"g": "out", "l": "out_n", "r": "vdd"}, "mt"),
-    ("xmira", "kr_plvt_w0p5_l0p5", {"g": "a", "l": "out", "r": "vdd"}, ""),
+    ("xmira", "kr_plvt_w1_l0p5", {"g": "a", "l": "out", "r": "vdd"}, ""),
     ("xclampa", "kr_p_w0p5_l0p15", {"g": "bias_en", "l": "a", "r": "vdd"}, "m"),
     ("xloada", "kr_plvt_w2_l0p5", {"g": "a", "l": "a", "r": "vdd"}, ""),
     ("xcrossap", "kr_plvt_w1_l0p5", {"g": "b", "l": "a", "r": "vdd"}, ""),
@@ -98,7 +98,7 @@ RESTORER_P = [
     ("xcrossbp", "kr_plvt_w1_l0p5", {"g": "a", "l": "b", "r": "vdd"}, "m"),
     ("xloadb", "kr_plvt_w2_l0p5", {"g": "b", "l": "b", "r": "vdd"}, "m"),
     ("xclampb", "kr_p_w0p5_l0p15", {"g": "bias_en", "l": "b", "r": "vdd"}, ""),
-    ("xmirb", "kr_plvt_w0p5_l0p5", {"g": "b", "l": "m", "r": "vdd"}, "m"),
+    ("xmirb", "kr_plvt_w1_l0p5", {"g": "b", "l": "m", "r": "vdd"}, "m"),
 ]
 
 # rows bottom to top: name, devices, flipped (gate side down), centre pair, tie, gap
