@@ -18,4 +18,5 @@ less baseline and 0.022 mV on vbn at tt, and at most 0.115 mV at ss_cold
 ls_disturb_mv holds it at 2 mV at every corner.
 
 The fix costs no current. It saves the 10 uA of the hold source, so the active
-current at tt fell from 51.3 uA to 44.8 uA (link bench, schematic).
+current at tt fell from 51.3 uA to 44.8 uA (link bench, schematic). The output
+mirrors doubled later for the drawn core's sake take 1.7 uA of that back.

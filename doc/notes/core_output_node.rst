@@ -26,3 +26,11 @@ gave 11.5 ns at ss_cold, against 12.46 ns on the extracted core. The mirrors
 are now half the load size, which costs 2.5 uA at balance. On the extracted
 core the delay is 9.65 ns and the decide gap 0.83 mV at ss_cold, and 1.27 mV
 at 1.48 V (signoff run of the core configuration at commit fbcd9ce).
+
+The wider mirrors also leak more in power-down, where their gates are clamped
+to the rail and their drains to ground. The analog power-down current at
+ff_hot rose from 113.6 nA to 174.5 nA against the 200 nA row (powerdown bench
+on the extracted core, and on a copy with the quarter-size mirrors). The
+faster output was kept, because the margin lost on power-down current is still
+positive at the worst corner, and the delay and decide gap rows bind on the
+drawn core.

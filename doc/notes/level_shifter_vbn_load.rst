@@ -9,6 +9,6 @@ with the first restorer, schematic).
 
 Every block bench now carries every block on vbn and the macro's estimated wire
 loads. With the restorer's hold current gone from vbn, the gain at 20 MHz is
-0.941 to 0.953 at the three corners and 0.949 at ss_cold on 1.48 V (signoff sim
+0.942 to 0.953 at the three corners and 0.949 at ss_cold on 1.48 V (signoff sim
 of the level shifter bench at commit bc4c63d, schematic). Row
 ls_gain_20mhz_low holds the low-rail case.
