@@ -30,7 +30,8 @@ at 1.48 V (signoff run of the core configuration at commit fbcd9ce).
 The wider mirrors also leak more in power-down, where their gates are clamped
 to the rail and their drains to ground. The analog power-down current at
 ff_hot rose from 113.6 nA to 174.5 nA against the 200 nA row (powerdown bench
-on the extracted core, and on a copy with the quarter-size mirrors). The
+on the schematic, with the quarter-size and the half-size mirrors; the
+extracted core gives 174.5 nA too). The
 faster output was kept, because the margin lost on power-down current is still
-positive at the worst corner, and the delay and decide gap rows bind on the
-drawn core.
+positive at the worst corner, while the delay and the decide gap at 1.48 V
+gain most where the drawn wiring loads them.
