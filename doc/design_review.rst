@@ -181,7 +181,9 @@ points. Each was run again on the schematic before and after its fix.
      - serious
      - The restorer takes no clocked current from vbn (see D1), which saves
        10 uA. The same bench reads 0.074 mV at tt (schematic). The clock net
-       drives one switch gate in the core and no inverse of it.
+       drives one switch gate in the core and no inverse of it, and in the
+       drawn core it runs in the top channel while vbn stays in the lower
+       ones, so the two never cross.
      - Row ls_disturb_mv (2 mV at every corner) on the disturb bench, a macro
        bench that simulates the extracted core.
    * - D3
