@@ -60,10 +60,10 @@ EXTRACTOR_PAIR = [
 # Each load is split in two series halves, interleaved ABBA. The halves of one
 # load meet at their top ends, so both load nodes reach the bottom channel.
 EXTRACTOR_LOADS = [
-    ("xloadp1", "kr_res_l11p25", {"b": "outp", "t": "midp"}, ""),
-    ("xloadn1", "kr_res_l11p25", {"b": "outn", "t": "midn"}, ""),
-    ("xloadn2", "kr_res_l11p25", {"b": "vdd", "t": "midn"}, ""),
-    ("xloadp2", "kr_res_l11p25", {"b": "vdd", "t": "midp"}, ""),
+    ("xloadp1", "kr_res_l11p85", {"b": "outp", "t": "midp"}, ""),
+    ("xloadn1", "kr_res_l11p85", {"b": "outn", "t": "midn"}, ""),
+    ("xloadn2", "kr_res_l11p85", {"b": "vdd", "t": "midn"}, ""),
+    ("xloadp2", "kr_res_l11p85", {"b": "vdd", "t": "midp"}, ""),
 ]
 
 # restorer rows, left to right

@@ -15,7 +15,7 @@ proc body {name device params} {
 # extractor
 body kr_nlvt_w5_l1 nfet_01v8_lvt {w 5 l 1 nf 1 topc 1 botc 0}
 body kr_n_w5_l1 nfet_01v8 {w 5 l 1 nf 1 topc 1 botc 0}
-body kr_res_l11p25 res_high_po_0p35 {l 11.25}
+body kr_res_l11p85 res_high_po_0p35 {l 11.85}
 
 # restorer
 body kr_n_w4_l0p5 nfet_01v8 {w 4 l 0.5 nf 1 topc 1 botc 0}

@@ -27,7 +27,7 @@ cwrx rx vss 10f
 
 * Hold the clock high for the decide thresholds, then low for the hold ones.
 * The restorer's own limits, 10 mV and 50 mV, are referred to this input by
-* the extractor's gain range of 4 to 5, which gives 2 mV and 12.5 mV.
+* the extractor's gain, at most 6 and at least 4, which gives 1.67 mV and 12.5 mV.
 .control
 set num_threads=1
 save v(rx) v(diff) v(vdd)
