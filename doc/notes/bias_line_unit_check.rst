@@ -12,9 +12,9 @@ The figure is real. In power-down the bias line sits at 17 uV at this crossing,
 and the mirror unit on it draws -0.048 nA. It is higher at ff and 85 C (0.47 to
 0.50 mV) and about -50 nV at -40 C, where the value is negative and is accepted.
 
-Proposed fix
-------------
+Fix
+---
 
-Give the bias_mirror bench `as_printed = ["vbn_off_mv"]` in the project's
-sign-off configuration. With that line in a copy of the configuration, the same
-run meets the row at 0.0173 mV.
+The bias_mirror bench now lists vbn_off_mv in `as_printed`, the sign-off
+tool's own key for a figure printed in its unit whatever its size. The same
+crossing then meets the row at 0.0173 mV (make crossings at commit 55a9764).

@@ -26,16 +26,16 @@ the load resistors sit on their low corner. The 1.48 V rail then takes 5% of
 the tail current, because the tail units' drain falls from 0.76 V to 0.58 V
 while the bias mirror's diode keeps its own VDS.
 
-Proposed fix
-------------
+Fix
+---
 
-Lengthen both load resistors from 22.5 um to 23.7 um (5% more resistance). On
-copies of the bench deck that change gives a gain of 4.18 at this crossing and
-5.98 at the ff process with res and cap high, 85 C and 1.9 V, and it lowers the
-output common mode by 10 to 17 mV. A longer tail mirror would cut the supply
-term instead, but costs headroom at ss_cold on 1.48 V, where the tail margin is
-the binding row.
+Both load resistors are lengthened from 22.5 um to 23.7 um (5% more
+resistance). The gain is now 4.18 at this crossing and 5.98 at the ff process
+with res and cap high, 85 C and 1.9 V (make crossings at commit 55a9764,
+schematic), and the output common mode falls by 10 to 17 mV. A longer tail
+mirror would cut the supply term instead, but costs headroom at ss_cold on
+1.48 V, where the tail margin is the binding row.
 
-Note that the crossings spread the extractor gain from 3.98 to 5.70. The core
-configuration refers the restorer's gaps to the core input with a gain of 4
-to 5, so its rows should be checked against that range.
+The crossings spread the extractor gain from 4.18 to 5.98. The core
+configuration refers the restorer's decide gap to the core input with a gain
+of 6 and its hold gap with the row's least gain of 4.

@@ -25,12 +25,12 @@ loads on the baseline add the remaining 26 ns. The spread from the coldest low
 corner to the hottest high one is 1.90 to 1, so the 2 to 1 window of the row
 leaves only 5% in all, and the nominal 0.70 us sits 2.5% low in it.
 
-Proposed fix
-------------
+Fix
+---
 
-Lengthen each of the three res_high_po segments from 122 um to 125 um, which
-raises the time constant by 2.5% at every corner. On copies of the two
-extreme crossing decks with that change alone, the tracker gives 0.511 us at
-low passives and -40 C and 0.968 us at high passives and 85 C. That leaves 2.2%
-and 3.2% of margin. The wake-up and link benches should run again after the
-change, because the baseline settles a little more slowly after the precharge.
+Each of the three res_high_po segments is lengthened from 122 um to 125 um,
+which raises the time constant by 2.5% at every corner. The tracker now gives
+0.513 us at low passives and -40 C and 0.970 us at high passives and 85 C on
+the extracted core (make crossings at commit 55a9764), which leaves 2.6% and
+3.0% of margin. The wake-up and link benches were run again after the change
+and still meet their rows.
