@@ -198,7 +198,7 @@ points. Each was run again on the schematic before and after its fix.
      - The extractor bench had no output wire loads, so its pole read high.
      - minor
      - The bench carries the restorer and 15 fF on each output. The pole is
-       175 to 218 MHz on the schematic, so the 33 MHz ripple passes the
+       169 to 207 MHz on the schematic, so the 33 MHz ripple passes the
        extractor unfiltered. A pole below the ripple would need about 0.4 pF
        on each 22 kOhm load and add an 8 ns time constant to the decision at
        every corner. It is not placed, because the 10 mV clock kick that D2
@@ -211,8 +211,9 @@ points. Each was run again on the schematic before and after its fix.
        0.71 V.
      - minor
      - Not mended, and stated. The headroom bench prints 17.9 uA there, and
-       the extractor gain falls from 5.42 at 1.7 V to 4.93 at 1.48 V at
-       ss_cold, still above the row's 4 (schematic).
+       the extractor gain falls from 5.68 at 1.7 V to 5.17 at 1.48 V at
+       ss_cold, still above the row's 4 (schematic, signoff run and signoff
+       sim at commit 55a9764).
      - Rows tail_margin_mv and errors at ss_cold through the droop.
    * - L3
      - ls_out sits at 0.57 of the rail at ss_cold and 0.81 at ff_hot, which a
@@ -220,6 +221,15 @@ points. Each was run again on the schematic before and after its fix.
      - minor
      - The level shifter bench prints ls_ratio, and the README states it.
      - The level shifter bench.
+   * - X1
+     - The crossings found three misses on the schematic: the extractor gain
+       at ff, 85 C on a 1.48 V rail (3.98), the tracker time constant at ss,
+       -40 C with low passives (0.499 us), and a bias line figure that the
+       sign-off tool took for a missing unit prefix.
+     - moderate
+     - Longer extractor loads (23.7 um), longer tracker segments (125 um), and
+       as_printed for the bias line figure. Each has a design note.
+     - ``make crossings``, recorded with its run in the crossings record.
    * - L4
      - idd_ua reads the analog pin alone.
      - minor

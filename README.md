@@ -37,66 +37,109 @@ from it passes a kit buffer inside the macro before it reaches an analog block.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet). All were
-made by the `signoff run signoff/kea_rail.toml` inside one `.ci/run` of commit
-54f68c7, in a fresh clone on 2026-12-23, which ended SIGNOFF OPEN. That CI run
-took 1 min 29 s in all on 8 cores (installs, build, 67 tests and the sign-off),
-and CI prints its elapsed time as its last line. The worst corner is given for
-each row.
+The extractor and restorer are drawn as one layout core, and every macro bench
+(link, wake, wake_drooped, powerdown, offset, tracker and disturb) simulates
+that core from its extracted netlist, with the other blocks as schematics. The
+block benches (bias_mirror, level_shifter, extractor, restorer and headroom)
+carry their own schematics, so their figures are schematic ones. The figures
+below come from `signoff run signoff/kea_rail.toml` and `signoff run
+signoff/core.toml` at commit 55a9764, and were made again by `.ci/run` in a
+fresh clone. The worst corner is given for each row.
+
+| Row | Limit | Figure | Worst corner | Source |
+|---|---|---|---|---|
+| Half-symbol errors, 127-bit PRBS7, droop and ripple | 0 | 0 | every corner | extracted core |
+| Rail edge to output delay, worst edge | ≤ 25 ns | 13.8 ns | ss_cold | extracted core |
+| Enable to first valid bit, droop from enable | ≤ 2 us | 1.57 us | every corner | extracted core |
+| Enable to first valid bit, rail already at 1.48 V | ≤ 2 us | 1.57 us | ss_cold | extracted core |
+| Active supply current, analog pin | ≤ 90 uA | 46.5 uA | tt | extracted core |
+| Analog power-down current, reference gated | ≤ 200 nA | 174.5 nA | ff_hot | extracted core |
+| Analog power-down current, stretch goal | ≤ 30 nA (tt) | 1.1 nA | tt | extracted core |
+| Logic supply current in power-down, clock running | ≤ 200 nA | 4.9 nA | ss_cold | extracted core |
+| Threshold offset, three sigma of 30 samples | ≤ 20 mV | 7.6 mV | tt | extracted core |
+| ls_out less baseline, clock disturbance peak to peak | ≤ 2 mV | 0.17 mV | ff_hot | extracted core |
+| Baseline tracker time constant | 0.5 to 1 us | 0.58 to 0.86 us | ff_hot | extracted core |
+| Extractor tail margin at a 1.48 V rail | ≥ 0 mV | 95 mV | ss_cold | schematic |
+| Level shifter gain at 20 MHz, every block on vbn | ≥ 0.9 | 0.942 | ff_hot | schematic |
+| Level shifter gain at 20 MHz, 1.48 V rail | ≥ 0.9 | 0.949 | ss_cold | schematic |
+| Extractor differential gain | ≥ 4 | 4.55 | ff_hot | schematic |
+| Restorer gap, clock high | ≤ 10 mV | 2.0 mV | ss_cold | schematic |
+| Restorer gap, clock high, 1.48 V rail | ≤ 10 mV | 3.1 mV | ss_cold | schematic |
+| Restorer gap, clock low | ≥ 50 mV | 81 mV | ff_hot | schematic |
+| Restorer gap, clock low, 1.48 V rail | ≥ 50 mV | 85 mV | ss_cold | schematic |
+| Bias line in power-down | ≤ 10 mV | 0.46 mV | ff_hot | schematic |
+
+The core configuration judges the drawn core alone. It is clean in Magic's and
+KLayout's DRC and matches the schematic in netgen LVS, and its rows are met on
+the extracted netlist. The core's gaps are taken at its own inputs, where the
+restorer's limits are referred through the extractor's gain (10 mV over at most
+6, and 50 mV over at least 4).
 
 | Row | Limit | Figure | Worst corner |
 |---|---|---|---|
-| Half-symbol errors, 127-bit PRBS7, droop and ripple | 0 | 0 | every corner |
-| Rail edge to output delay, worst edge | ≤ 25 ns | 9.38 ns | ss_cold |
-| Enable to first valid bit, droop from enable | ≤ 2 us | 1.57 us | every corner |
-| Enable to first valid bit, rail already at 1.48 V | ≤ 2 us | 1.57 us | ss_cold |
-| Active supply current | ≤ 90 uA | 51.3 uA | tt |
-| Analog power-down current, reference gated | ≤ 200 nA | 114 nA | ff_hot |
-| Analog power-down current, stretch goal | ≤ 30 nA (tt) | 0.60 nA | tt |
-| Logic supply current in power-down, clock running | ≤ 200 nA | 4.9 nA | ss_cold |
-| Threshold offset, three sigma of 30 samples | ≤ 20 mV | 8.6 mV | tt |
-| Extractor tail margin at a 1.48 V rail | ≥ 0 mV | 95 mV | ss_cold |
-| Baseline tracker time constant | 0.5 to 1 us | 0.55 to 0.84 us | ff_hot |
-| Level shifter gain at 20 MHz | ≥ 0.9 | 0.947 | ff_hot |
-| Extractor differential gain | ≥ 4 | 4.34 | ff_hot |
-| Restorer gap, clock high | ≤ 10 mV | 2.5 mV | ss_cold |
-| Restorer gap, clock low | ≥ 50 mV | 77 mV | ss_cold |
-| Bias line in power-down | ≤ 10 mV | 0.46 mV | ff_hot |
+| Extractor input step to core output | ≤ 25 ns | 9.7 ns | ss_cold |
+| Core gap, clock high | ≤ 1.67 mV | 0.83 mV | ss_cold |
+| Core gap, clock high, 1.48 V rail | ≤ 1.67 mV | 1.25 mV | ss_cold |
+| Core gap, clock low | ≥ 12.5 mV | 15.9 mV | ss_cold |
+| Core gap, clock low, 1.48 V rail | ≥ 12.5 mV | 16.9 mV | ss_cold |
 
-The logic supply figure leaves out the sequencer, which runs in d_cosim and
-draws no current in ngspice. Its own leakage needs the synthesised netlist.
+The active current is that of the analog pin (vdd) alone. Beside it, at tt,
+the logic pin (vccd) draws 1.5 uA and the bench's 5 uA reference 10.4 uA from
+the rail, both printed by the link bench. The logic figures leave out the
+sequencer, which runs in d_cosim and draws no current in ngspice. Its own
+leakage needs the synthesised netlist.
+
+The level shifter puts ls_out at 0.57 of the rail at ss_cold, 0.70 at tt and
+0.81 at ff_hot, and at 0.51 of a 1.48 V rail at ss_cold. The headroom bench
+prints the load's VSG, 0.73 V at ss_cold on 1.48 V, and the extractor tail
+current there, 17.9 uA. That is 9% short of its 20 uA, because the tail units
+see 0.17 V where the mirror diode sees 0.71 V, and it is not mended: the
+extractor's gain there is still 5.17 (schematic).
+
+The design was also taken outside CI to the crossings of process, temperature,
+supply and passives that the specification's ranges allow, and the link to 10
+mismatch samples at ss_cold on the extracted core. Every row was met there. The
+runs are recorded in doc/crossings.md.
+
+![Layout core](doc/plots/core_layout.png)
+
+The layout core is 36.5 um by 91.4 um. The lvt input pair is split into four
+fingers a side, placed ABBA with a dummy at each end, and the load resistors
+are interleaved. The restorer's cross-coupled pairs are mirrored about the
+core's axis, and the clock runs in the top channel, away from vbn. `make
+layout` writes the GDS into build/, and `make layout-plot` draws the plot again.
 
 ![Rail and decoded stream at ss_cold](doc/plots/link_ss_cold.png)
 
-The plot shows the rail at the macro's pin through the whole link run at
+The link plot shows the rail at the macro's pin through the whole link run at
 ss_cold, with the droop starting under the counted pattern, and 1 us of rx_data
-against the sent half-symbols. It comes from the schematic, from a signoff run of
-commit c9af73a. The macro has not changed since, and the benches changed only in
-the bench clock's amplitude, which now follows the corner's supply. `make plots`
-draws it again (it needs matplotlib).
-
-The headroom bench also prints the level shifter load's VSG, 0.73 V at ss_cold
-on a 1.48 V rail, and the tail current, 17.9 uA there.
+against the sent half-symbols. It comes from the schematic of the first cut,
+from a signoff run of commit c9af73a, before the restorer was redesigned and
+the core drawn. `make plots` draws it again (it needs matplotlib).
 
 Rows that are not built yet (the model, the sequencer's own bench and reset
-test, the flow) and the parts still to come (the drawn core, the planted
-faults, the crossing runs) are listed in `signoff/pending`, which CI prints.
+test, the flow) are listed in `signoff/pending`, which CI prints.
 
 ## Run times
 
-The sign-off's spec check took 75 s of wall time in the CI run above, with its
-runs spread over 8 cores. Each run's own wall time, read from its log files,
-was:
+The two sign-off runs took 69 s and 8 s of wall time on 7 cores at commit
+55a9764. Each run's own wall time, read from the times of its files, was:
 
 | Bench | Seconds a run | Runs |
 |---|---|---|
-| link | 65 to 75 | 3 corners |
-| wake | 22 to 28 | 3 corners |
-| wake_drooped | 26 | ss_cold at 1.48 V |
-| tracker | 19 to 22 | 3 corners |
-| powerdown | 5 to 6 | 3 corners |
-| offset | 1 to 2 | 30 mismatch samples at tt |
-| restorer, level_shifter, extractor, bias_mirror, headroom | 2 or less | 3 corners (headroom: ss_cold at 1.48 V) |
+| link | 54 to 57 | 3 corners |
+| disturb | 20 to 26 | 3 corners |
+| wake | 16 to 17 | 3 corners |
+| wake_drooped | 16 | ss_cold at 1.48 V |
+| tracker | 12 to 13 | 3 corners |
+| powerdown | 3 to 4 | 3 corners |
+| restorer | 2 to 3 | 3 corners and ss_cold at 1.48 V |
+| offset | 1 or less | 30 mismatch samples at tt |
+| level_shifter, extractor, bias_mirror, headroom | 1 or less | 3 corners (headroom: ss_cold at 1.48 V) |
+| core, core_gap (core configuration) | 2 or less | 3 corners and ss_cold at 1.48 V |
+
+The planted faults rerun their rows: the restorer wiring fault takes 4 s and
+the layout fault 2 s.
 
 ## Quick start
 
@@ -113,25 +156,30 @@ This runs the tests:
 make test
 ```
 
-`.ci/run` installs what the project uses, builds everything from source, runs
-the tests and then `signoff run signoff/kea_rail.toml` whole.
+`.ci/run` installs what the project uses, builds everything from source (the
+layout core too), runs the tests and then `signoff run` whole on each
+configuration in signoff/, the macro (kea_rail.toml) and the drawn core
+(core.toml).
 
 ## Tools
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Python 3 with
-NumPy and pytest, the SKY130 kit, and `signoff`, the sign-off tool. The last
-line of a `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that everything that failed is on the pending list.
+NumPy, pytest and gdstk, Magic, netgen and KLayout, the SKY130 kit, and
+`signoff`, the sign-off tool. The last line of a `signoff run` is its verdict.
+Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+is on the pending list.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file, and the macro top (kea_rail.spice) |
+| spice/ | one block a file, the layout core (core.spice) and the macro top (kea_rail.spice) |
+| layout/ | the layout core's gdstk script, its device bodies and its plot |
 | rtl/ | the wake-up sequencer |
 | tb/ | ngspice testbenches |
 | kea_rail/ | the PRBS7 stimulus writer and the error counter |
 | tools/ | the sizing table generator (`make tables`) |
-| doc/ | design review, sizing tables and design notes |
+| doc/ | design review, crossing runs, sizing tables and design notes |
+| crossings/ | the configuration of the crossing runs, outside CI |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the error counter and stimulus, with their cases |
+| tests/ | tests of the error counter and stimulus, with their cases, and the planted faults |
