@@ -102,8 +102,9 @@ Plan review
      - A nominal time constant of 0.72 us sat too close to 1 us at the high
        passive corner.
      - moderate
-     - A nominal 0.70 us.
-     - Row tau_us, and the crossing runs listed in ``signoff/pending``.
+     - A nominal 0.70 us, moved to 0.72 us once the crossings showed that
+       res_high_po moves 14% from -40 C to 85 C, not 3% (case X1).
+     - Row tau_us, and ``make crossings`` (0.513 to 0.970 us).
 
 Second review
 -------------
