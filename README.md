@@ -113,9 +113,9 @@ layout` writes the GDS into build/, and `make layout-plot` draws the plot again.
 
 The link plot shows the rail at the macro's pin through the whole link run at
 ss_cold, with the droop starting under the counted pattern, and 1 us of rx_data
-against the sent half-symbols. It comes from the schematic of the first cut,
-from a signoff run of commit c9af73a, before the restorer was redesigned and
-the core drawn. `make plots` draws it again (it needs matplotlib).
+against the sent half-symbols. It comes from the extracted core, from a
+`signoff sim` of the link bench at commit 6a979ec. `make plots` draws it again
+(it needs matplotlib).
 
 Rows that are not built yet (the model, the sequencer's own bench and reset
 test, the flow) are listed in `signoff/pending`, which CI prints.
