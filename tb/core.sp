@@ -1,25 +1,8 @@
 * core delay from the extractor input
-.include $ROOT/tb/supply.inc
-.include $ROOT/spice/bias_mirror.spice
-.include $ROOT/spice/level_shifter.spice
+.include $ROOT/tb/core_drive.inc
 
-* bias from the bench reference through the macro's mirror
-vrail vdd 0 {vdd}
-vgnd vss 0 0
-ven bias_en vss {vdd}
-xbias vdd vss bias_en vbn bench_bias
-xshift vdd vss vbn ls_dc level_shifter
-cwvbn vbn vss 40f
-
-* +-75 mV differential steps about the level shifter's level, 2 ns edges
-* The sources sit behind 6.8 kOhm, the level shifter's output resistance at tt.
+* +-75 mV differential steps, 2 ns edges
 vstep diff vss pwl(0 -0.075 1u -0.075 1.002u 0.075 1.2u 0.075 1.202u -0.075)
-epos ls_src ls_dc diff vss 0.5
-eneg base_src ls_dc diff vss -0.5
-rsrcls ls_src ls_out 6.8k
-rsrcbase base_src baseline 6.8k
-cwls ls_out vss 20f
-cwbase baseline vss 15f
 
 * restorer deciding, output into the macro's buffer
 vclk clk vss {vdd}

@@ -1,24 +1,8 @@
 * core thresholds at its own inputs
-.include $ROOT/tb/supply.inc
-.include $ROOT/spice/bias_mirror.spice
-.include $ROOT/spice/level_shifter.spice
-
-* bias from the bench reference through the macro's mirror
-vrail vdd 0 {vdd}
-vgnd vss 0 0
-ven bias_en vss {vdd}
-xbias vdd vss bias_en vbn bench_bias
-xshift vdd vss vbn ls_dc level_shifter
-cwvbn vbn vss 40f
+.include $ROOT/tb/core_drive.inc
 
 * triangle of +-60 mV about the level shifter's level
 vdiff diff vss pwl(0 -0.06 6u 0.06 12u -0.06)
-epos ls_src ls_dc diff vss 0.5
-eneg base_src ls_dc diff vss -0.5
-rsrcls ls_src ls_out 6.8k
-rsrcbase base_src baseline 6.8k
-cwls ls_out vss 20f
-cwbase baseline vss 15f
 
 vclk clk vss {vdd}
 xcore vdd vss ls_out baseline vbn clk bias_en rx core
