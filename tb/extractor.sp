@@ -20,12 +20,7 @@ xrest vdd vss outp outn low vbn bias_en rx restorer
 xtrack vdd vss ls_dc tracked low low baseline_tracker
 
 * estimated wire loads, as in the macro
-cwvbn vbn vss 40f
-cwls ls_out vss 20f
-cwbase baseline vss 15f
-cwoutp outp vss 15f
-cwoutn outn vss 15f
-cwrx rx vss 10f
+xwires vss vbn ls_out baseline outp outn rx bench_wires
 
 .control
 set num_threads=1

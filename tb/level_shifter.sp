@@ -18,12 +18,7 @@ xext vdd vss ls_out baseline vbn outp outn extractor
 xrest vdd vss outp outn low vbn bias_en rx restorer
 
 * estimated wire loads, as in the macro
-cwvbn vbn vss 40f
-cwls ls_out vss 20f
-cwbase baseline vss 15f
-cwoutp outp vss 15f
-cwoutn outn vss 15f
-cwrx rx vss 10f
+xwires vss vbn ls_out baseline outp outn rx bench_wires
 
 .control
 set num_threads=1

@@ -26,3 +26,13 @@ xbias vdd vss iref bias_en vbn bias_mirror
 vsrc raw vss pulse(0 {vdd} 0 1n 1n 24n 50n)
 xbuf raw vss vss vccd vccd out sky130_fd_sc_hd__buf_2
 .ends
+
+* estimated wire loads of the macro's analog nets, for the block benches
+.subckt bench_wires vss vbn ls_out baseline outp outn rx
+cwvbn vbn vss 40f
+cwls ls_out vss 20f
+cwbase baseline vss 15f
+cwoutp outp vss 15f
+cwoutn outn vss 15f
+cwrx rx vss 10f
+.ends
