@@ -1,4 +1,5 @@
 * receiver link over the PRBS7 pattern
+.include $ROOT/build/stim/tx_data.spice
 .include $ROOT/tb/receiver.inc
 
 * droop ramp from the start of the counted pattern at 2 us

@@ -1,9 +1,9 @@
 * receiver on the rail, for the link and wake benches
-* The including deck drives txdc (transmitter DC level with any droop) and enable.
+* The including deck defines tx_data (the rail steps) and drives txdc
+* (transmitter DC level with any droop) and enable.
 
 .include $ROOT/tb/supply.inc
 .include $ROOT/spice/kea_rail.spice
-.include $ROOT/build/stim/tx_data.spice
 .include $ROOT/tb/sequencer.inc
 
 * transmitter data steps

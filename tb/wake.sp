@@ -1,4 +1,5 @@
 * enable to first valid bit
+.include $ROOT/build/stim/tx_data.spice
 .include $ROOT/tb/receiver.inc
 
 * enable just after a falling clock edge, droop ramp from the same instant

@@ -1,4 +1,5 @@
 * enable to first valid bit on a rail that has already drooped
+.include $ROOT/build/stim/tx_data.spice
 .include $ROOT/tb/receiver.inc
 
 * enable just after a falling clock edge, rail held at its level

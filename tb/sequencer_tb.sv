@@ -1,0 +1,282 @@
+// Wake-up sequencer testbench
+
+`timescale 1ns / 1ps
+
+// One sequencer against its own cycle model
+module sequencer_check #(
+    parameter string NAME     = "dut",
+    parameter int    N_BIAS   = 4,
+    parameter int    N_PRE    = 6,
+    parameter int    N_TRACK  = 14,
+    parameter int    N_SETTLE = 2
+) (
+    input logic clk,
+    input logic rst_n,
+    input logic enable
+);
+
+    localparam real SETTLE_NS = 0.2;
+    localparam int  PRINT_LIMIT = 200;
+
+    // expected phases, in clock edges since enable and rst_n were both high
+    localparam int BIAS_ON   = 2;
+    localparam int PRE_ON    = BIAS_ON + N_BIAS;
+    localparam int TRACK_ON  = PRE_ON + N_PRE;
+    localparam int TRACK_OFF = TRACK_ON + N_TRACK;
+    localparam int READY_ON  = TRACK_OFF + N_SETTLE;
+
+    logic bias_en, precharge, track, clk_en, ready;
+
+    int  edges = 0;
+    int  checks = 0;
+    int  failures = 0;
+    real last_check = -1.0;
+
+    string names[5] = '{"bias_en", "precharge", "track", "clk_en", "ready"};
+
+    sequencer #(
+        .N_BIAS(N_BIAS), .N_PRE(N_PRE), .N_TRACK(N_TRACK), .N_SETTLE(N_SETTLE)
+    ) dut (
+        .clk(clk), .rst_n(rst_n), .enable(enable),
+        .bias_en(bias_en), .precharge(precharge), .track(track), .clk_en(clk_en), .ready(ready)
+    );
+
+    // advance the model, restarting it on either reset
+    always @(posedge clk)
+        if (rst_n === 1'b1 && enable === 1'b1 && edges <= READY_ON)
+            edges = edges + 1;
+
+    always @(negedge rst_n or negedge enable)
+        edges = 0;
+
+    function automatic logic [0:4] expected();
+        return {edges >= BIAS_ON,
+                edges >= PRE_ON && edges < TRACK_ON,
+                edges >= TRACK_ON && edges < TRACK_OFF,
+                edges >= PRE_ON,
+                edges >= READY_ON};
+    endfunction
+
+    // compare every output, once per time step
+    task automatic check();
+        logic [0:4] got;
+        logic [0:4] want;
+        if ($realtime == last_check)
+            return;
+        last_check = $realtime;
+        got  = {bias_en, precharge, track, clk_en, ready};
+        want = expected();
+        checks = checks + 1;
+        for (int output_index = 0; output_index < 5; output_index++)
+            if (got[output_index] !== want[output_index]) begin
+                failures = failures + 1;
+                if (failures == PRINT_LIMIT + 1)
+                    $display("%s: further mismatches are counted but not printed", NAME);
+                if (failures <= PRINT_LIMIT)
+                    $display("FAIL at %t: %s.%s = %b, expected %b after %0d edges (%s)",
+                             $realtime, NAME, names[output_index], got[output_index],
+                             want[output_index], edges, sequencer_tb.scenario);
+            end
+    endtask
+
+    // check after every clock edge, input change and output change
+    always @(clk or rst_n or enable or bias_en or precharge or track or clk_en or ready)
+        fork
+            #SETTLE_NS check();
+        join_none
+
+endmodule
+
+
+module sequencer_tb;
+
+    localparam real HALF_PERIOD_NS = 25.0;
+    localparam real GATE_DELAY_NS  = 0.1;
+    localparam int  CYCLE_LIMIT    = 200000;
+
+    // longest sequence among the instances below, plus margin
+    localparam int  RUN_EDGES = 2 + 6 + 9 + 17 + 4 + 4;
+
+    logic  clk = 1'b0;
+    logic  rst_n = 1'b0;
+    logic  enable = 1'b0;
+    logic  clk_seq;
+    string scenario = "power-up";
+    int    cycles = 0;
+    int    failures = 0;
+    int    checks = 0;
+
+    always #HALF_PERIOD_NS clk = ~clk;
+
+    // The macro clocks the sequencer from clk AND enable through a kit gate.
+    // The gate delay puts the edge of a late enable rise after the reset has
+    // lifted, as in the macro, so that edge is counted.
+    assign #GATE_DELAY_NS clk_seq = clk & enable;
+
+    // free-running and gated clocks, at the design counts and at others
+    sequencer_check #(.NAME("free")) free (.clk(clk), .rst_n(rst_n), .enable(enable));
+    sequencer_check #(.NAME("gated")) gated (.clk(clk_seq), .rst_n(rst_n), .enable(enable));
+    sequencer_check #(.NAME("short_free"), .N_BIAS(1), .N_PRE(2), .N_TRACK(3), .N_SETTLE(1))
+        short_free (.clk(clk), .rst_n(rst_n), .enable(enable));
+    sequencer_check #(.NAME("short_gated"), .N_BIAS(1), .N_PRE(2), .N_TRACK(3), .N_SETTLE(1))
+        short_gated (.clk(clk_seq), .rst_n(rst_n), .enable(enable));
+    sequencer_check #(.NAME("long_gated"), .N_BIAS(6), .N_PRE(9), .N_TRACK(17), .N_SETTLE(4))
+        long_gated (.clk(clk_seq), .rst_n(rst_n), .enable(enable));
+
+    // stop a run that never ends
+    always @(posedge clk) begin
+        cycles = cycles + 1;
+        if (cycles > CYCLE_LIMIT)
+            $fatal(1, "sequencer_tb: no end after %0d cycles", CYCLE_LIMIT);
+    end
+
+    // Wait for the next rising clock edge, then the given time
+    task automatic after_edge(real offset_ns);
+        @(posedge clk);
+        #offset_ns;
+    endtask
+
+    task automatic idle();
+        enable = 1'b0;
+        rst_n  = 1'b1;
+        repeat (3) @(posedge clk);
+    endtask
+
+    // Start a sequence, break it after some edges and let it finish again
+    task automatic interrupt(bit by_reset, int edges, real offset_ns, real width_ns);
+        idle();
+        after_edge(7.5);
+        enable = 1'b1;
+        repeat (edges) @(posedge clk);
+        #offset_ns;
+        if (by_reset)
+            rst_n = 1'b0;
+        else
+            enable = 1'b0;
+        #width_ns;
+        rst_n  = 1'b1;
+        enable = 1'b1;
+        repeat (RUN_EDGES) @(posedge clk);
+    endtask
+
+    real offsets[] = '{0.5, 12.5, 24.5, 25.5, 37.5, 49.5};
+    real short_widths[] = '{1.0, 10.0, 30.0, 45.0, 60.0, 100.0};
+    real break_offsets[] = '{0.5, 12.5, 37.5, 49.5};
+    real low_widths[] = '{1.0, 30.0, 120.0};
+    int  enable_edge;
+    int  ready_edge;
+
+    initial begin
+        $timeformat(-9, 3, " ns", 0);
+
+        // power-up
+        repeat (2) @(posedge clk);
+        #10 rst_n = 1'b1;
+        repeat (2) @(posedge clk);
+
+        // normal sequence, and enable to ready in cycles
+        scenario = "normal sequence";
+        after_edge(10.0);
+        enable = 1'b1;
+        enable_edge = cycles;
+        ready_edge = -1;
+        repeat (RUN_EDGES + 40) begin
+            @(posedge clk);
+            #1;
+            if (free.ready === 1'b1 && ready_edge < 0)
+                ready_edge = cycles;
+        end
+        checks = checks + 1;
+        if (ready_edge < 0) begin
+            failures = failures + 1;
+            $display("FAIL at %t: free.ready never rose after enable (%s)", $realtime, scenario);
+        end else if (ready_edge - enable_edge != 28) begin
+            failures = failures + 1;
+            $display("FAIL at %t: free.ready %0d cycles after enable, expected 28 (%s)",
+                     $realtime, ready_edge - enable_edge, scenario);
+        end
+
+        // enable raised at each offset from the clock edge
+        foreach (offsets[index]) begin
+            $sformat(scenario, "enable raised %.1f ns after an edge", offsets[index]);
+            idle();
+            after_edge(offsets[index]);
+            enable = 1'b1;
+            repeat (RUN_EDGES) @(posedge clk);
+        end
+
+        // enable pulses shorter than about a period
+        foreach (offsets[index])
+            foreach (short_widths[width]) begin
+                $sformat(scenario, "enable high for %.1f ns from %.1f ns after an edge",
+                         short_widths[width], offsets[index]);
+                idle();
+                after_edge(offsets[index]);
+                enable = 1'b1;
+                #(short_widths[width]);
+                enable = 1'b0;
+                repeat (4) @(posedge clk);
+            end
+
+        // enable dropped, then rst_n asserted, after every count of edges
+        for (int by_reset = 0; by_reset < 2; by_reset++)
+            for (int edges = 0; edges <= RUN_EDGES; edges++)
+                foreach (break_offsets[index])
+                    foreach (low_widths[width]) begin
+                        $sformat(scenario, "%s low for %.1f ns, %.1f ns after edge %0d",
+                                 by_reset ? "rst_n" : "enable", low_widths[width],
+                                 break_offsets[index], edges);
+                        interrupt(by_reset, edges, break_offsets[index], low_widths[width]);
+                    end
+
+        // both low, lifted in either order
+        for (int edges = 0; edges <= RUN_EDGES; edges += 3) begin
+            $sformat(scenario, "enable then rst_n low after edge %0d, rst_n lifted first", edges);
+            idle();
+            after_edge(7.5);
+            enable = 1'b1;
+            repeat (edges) @(posedge clk);
+            #12.5 enable = 1'b0;
+            #5 rst_n = 1'b0;
+            after_edge(30.0);
+            rst_n = 1'b1;
+            after_edge(10.0);
+            enable = 1'b1;
+            repeat (RUN_EDGES) @(posedge clk);
+
+            $sformat(scenario, "rst_n then enable low after edge %0d, enable lifted first", edges);
+            idle();
+            after_edge(7.5);
+            enable = 1'b1;
+            repeat (edges) @(posedge clk);
+            #12.5 rst_n = 1'b0;
+            #5 enable = 1'b0;
+            after_edge(30.0);
+            enable = 1'b1;
+            after_edge(10.0);
+            rst_n = 1'b1;
+            repeat (RUN_EDGES) @(posedge clk);
+        end
+
+        // rst_n pulsed while enable is low
+        scenario = "rst_n pulsed with enable low";
+        idle();
+        after_edge(12.5);
+        rst_n = 1'b0;
+        after_edge(12.5);
+        rst_n = 1'b1;
+        repeat (3) @(posedge clk);
+
+        // collect the counts
+        #1;
+        checks = checks + free.checks + gated.checks + short_free.checks
+                 + short_gated.checks + long_gated.checks;
+        failures = failures + free.failures + gated.failures + short_free.failures
+                   + short_gated.failures + long_gated.failures;
+        $display("sequencer_tb: %0d cycles", cycles);
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,110 @@
+# Model bench tests
+
+import math
+import os
+import sys
+from pathlib import Path
+
+os.environ["OPENBLAS_NUM_THREADS"] = "1"
+os.environ["OMP_NUM_THREADS"] = "1"
+
+import pytest  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT))
+
+from kea_rail import model_bench  # noqa: E402
+
+
+def threshold_decoder(threshold, calls):
+    def decodes(step):
+        calls.append(step)
+        return step >= threshold
+    return decodes
+
+
+@pytest.mark.parametrize("threshold", [0.0531, 0.1499, 0.0021, 0.075])
+def test_bisection_brackets_a_known_threshold(threshold):
+    calls = []
+    vmin, failing = model_bench.bisect_step(threshold_decoder(threshold, calls), 0.0, 0.150, 0.002)
+    assert failing < threshold <= vmin
+    assert vmin - failing <= 0.002
+    assert calls[0] == 0.150
+    assert len(calls) == 1 + math.ceil(math.log2(0.150 / 0.002))
+
+
+def test_bisection_needs_a_decoding_top():
+    with pytest.raises(model_bench.BenchError, match="does not decode"):
+        model_bench.bisect_step(lambda step: False, 0.0, 0.150, 0.002)
+    with pytest.raises(model_bench.BenchError, match="empty bracket"):
+        model_bench.bisect_step(lambda step: True, 0.1, 0.1, 0.002)
+
+
+def test_printed_takes_a_measure_and_its_echo():
+    text = (CASES / "model_frontend.log").read_text()
+    values = model_bench.printed(text, ("ls_gain", "tau_s", "extractor_gain"), "frontend")
+    assert values == {"ls_gain": 0.9675903, "tau_s": 7.245592e-07, "extractor_gain": 5.247005}
+
+
+@pytest.mark.parametrize("text, match", [
+    ("ls_gain = 0.9\nls_gain = 0.95\n", "printed as"),
+    ("tau_s = 7e-7\n", "no value"),
+    ("ls_gain = 0.9x\n", "not a number"),
+    ("ls_gain = nan\n", "not finite"),
+])
+def test_printed_refuses_a_bad_figure(text, match):
+    with pytest.raises(model_bench.BenchError, match=match):
+        model_bench.printed(text, ("ls_gain",), "frontend")
+
+
+def test_noise_summary_sums_the_poly_bodies():
+    total, resistors = model_bench.noise_summary((CASES / "model_noise_summary.txt").read_text())
+    assert total == pytest.approx(8.493584e-3)
+    assert resistors == pytest.approx(0.5e-3)
+
+
+@pytest.mark.parametrize("name, match", [
+    ("model_noise_no_total.txt", "no positive onoise_total"),
+    ("model_noise_no_poly.txt", "no poly resistor"),
+    ("model_noise_garbled.txt", "not a number"),
+])
+def test_noise_summary_refuses_a_bad_file(name, match):
+    with pytest.raises(model_bench.BenchError, match=match):
+        model_bench.noise_summary((CASES / name).read_text())
+
+
+def test_noise_summary_refuses_an_empty_file():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.noise_summary("")
+
+
+def test_expand_inlines_and_drops_listed_cells(tmp_path):
+    root = tmp_path / "project"
+    (root / "tb").mkdir(parents=True)
+    (root / "spice").mkdir()
+    (root / "spice" / "core.spice").write_text(".subckt core a b\n.ends\n")
+    (root / "spice" / "top.spice").write_text("* top\nxcore a b core\n")
+    (root / "tb" / "part.inc").write_text("* part\n.include $ROOT/spice/top.spice\nvrun run $RUN\n")
+    (root / "tb" / "deck.sp").write_text("* deck\n.include $ROOT/spice/core.spice\n.include $ROOT/tb/part.inc\n.end\n")
+    text = model_bench.expand(root / "tb" / "deck.sp", root, tmp_path / "run", ("core",))
+    assert ".subckt core" not in text
+    assert "core.spice: taken from the bench netlist" in text
+    assert "xcore a b core" in text
+    assert f"vrun run {tmp_path / 'run'}" in text
+    assert ".include" not in text
+
+
+def test_expand_refuses_a_missing_include(tmp_path):
+    (tmp_path / "deck.sp").write_text("* deck\n.include $ROOT/tb/absent.inc\n")
+    with pytest.raises(model_bench.BenchError, match="cannot read"):
+        model_bench.expand(tmp_path / "deck.sp", tmp_path, tmp_path, ())
+
+
+def test_kit_cells_copies_named_subcircuits(tmp_path):
+    library = tmp_path / "cells.spice"
+    library.write_text(".subckt cell_a A Y\nm1 Y A 0 0 n\n.ends\n\n.subckt cell_b A Y\n.ends\n")
+    text = model_bench.kit_cells(("cell_b",), library)
+    assert text.startswith(".subckt cell_b") and "cell_a" not in text
+    with pytest.raises(model_bench.BenchError, match="no subcircuit cell_c"):
+        model_bench.kit_cells(("cell_c",), library)
