@@ -139,9 +139,9 @@ def printed(output, names, deck):
             raise BenchError(f"{deck}: {name} = {', '.join(found)} is not a number")
         if not all(math.isfinite(value) for value in numbers):
             raise BenchError(f"{deck}: {name} = {', '.join(found)} is not finite")
-        if max(numbers) - min(numbers) > 1e-6 * max(abs(value) for value in numbers):
+        if max(numbers) - min(numbers) > 1e-5 * max(abs(value) for value in numbers):
             raise BenchError(f"{deck}: {name} printed as {', '.join(found)}")
-        values[name] = numbers[-1]
+        values[name] = numbers[0]
     return values
 
 

@@ -47,8 +47,13 @@ def test_printed_takes_a_measure_and_its_echo():
     assert values == {"ls_gain": 0.9675903, "tau_s": 7.245592e-07, "extractor_gain": 5.247005}
 
 
+def test_printed_accepts_the_echo_rounded_to_six_digits():
+    text = "ripple_im = -1.875304e-01\nripple_im = -1.87530e-01\n"
+    assert model_bench.printed(text, ("ripple_im",), "frontend") == {"ripple_im": -0.1875304}
+
+
 @pytest.mark.parametrize("text, match", [
-    ("ls_gain = 0.9\nls_gain = 0.95\n", "printed as"),
+    ("ls_gain = 0.9\nls_gain = 0.9001\n", "printed as"),
     ("tau_s = 7e-7\n", "no value"),
     ("ls_gain = 0.9x\n", "not a number"),
     ("ls_gain = nan\n", "not finite"),

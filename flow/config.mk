@@ -1,0 +1,31 @@
+# Sequencer through the stock flow
+
+PROJECT_ROOT := $(abspath $(dir $(DESIGN_CONFIG))..)
+
+export PLATFORM    = sky130hd
+export DESIGN_NAME = sequencer
+
+export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/sequencer.sv
+export SDC_FILE           = $(PROJECT_ROOT)/flow/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# timing corners
+# The slow view (1.44 V) lies below the 1.48 V that the rail droops to at
+# ss_cold, and the fast view (1.95 V, -40 C) above the ff_hot supply.
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v44.lib
+export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# floorplan
+export DIE_AREA  = 0 0 60 60
+export CORE_AREA = 5.52 5.44 54.74 54.4
+export PLACE_DENSITY = 0.40
+
+# Left to choose, the placer buffers the ports with a 1.5 ns delay cell.
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+
+# repair
+export HOLD_SLACK_MARGIN  = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+export OR_SEED = 17
