@@ -27,8 +27,13 @@ Plan review
      - The agreement figure evaluates the model for the same die, pattern and
        droop, without offset or noise terms. Offset and noise enter only the
        datasheet curves.
-     - Row model_agreement_pct. The model is a later part and stands in
-       ``signoff/pending`` as not built.
+     - Row model_agreement_pct on the model bench, which bisects the
+       extracted core at tt and evaluates ``kea_rail.model.nominal`` of the
+       same corner's parameters on the same pattern and droop (52.73 mV on
+       transistors, 57.19 mV from the model, 8.46% apart, at commit 1e252fd).
+       ``tests/test_model.py`` reproduces a hand-computed margin and checks
+       that the nominal die drops both terms. ``make curves`` adds the offset
+       of a 30-sample mismatch run and the noise, labelled as model figures.
    * - R2
      - With ls_out at 0.55 to 0.6 of the rail, the extractor tail lost its
        saturation at a 1.48 V rail, ss and -40 C.
@@ -81,8 +86,13 @@ Plan review
      - A short enable-low pulse could leave ready high over an unbiased chain.
      - moderate
      - Enable low resets the synchroniser and the counter asynchronously.
-     - The sequencer's self-checking bench, a later part listed in
-       ``signoff/pending``.
+     - The sequencer bench (``tb/sequencer_tb.sv``), rows sequencer_failures
+       and sequencer_reset_unknown. It drops enable for 1, 30 and 120 ns after
+       every count of clock edges from 0 to 42, at four offsets against the
+       edge, and compares every output with a cycle model of the sequence
+       after every edge and input change. The planted fault
+       ``sequencer_counter_rst_only``, whose counter ignores enable, is
+       caught by it.
    * - R11
      - The pair offset left out the factor of sqrt(2).
      - moderate
@@ -97,7 +107,10 @@ Plan review
      - The sequencer leakage figure measured the clock gate.
      - moderate
      - Measure the synthesised sequencer as kit cells with the clock stopped.
-     - Row sequencer_leakage, a later part listed in ``signoff/pending``.
+     - Row sequencer_leakage. The powerdown bench runs the synthesised
+       sequencer (35 kit cells from ``make synth``) on its own meter, clocked
+       by the macro's gated clock, which stays low with enable, and prints
+       logic_na apart from the clock gate's vccd_clock_na.
    * - R14
      - A nominal time constant of 0.72 us sat too close to 1 us at the high
        passive corner.

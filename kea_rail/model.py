@@ -146,3 +146,12 @@ def agreement_pct(vmin_model, vmin):
     if not (vmin > 0 and math.isfinite(vmin) and math.isfinite(vmin_model)):
         raise ValueError(f"no agreement between {vmin_model} and {vmin}")
     return 100 * abs(vmin_model - vmin) / vmin
+
+
+def from_record(values):
+    # Parameters as the model bench writes them, complex gains as (real, imaginary)
+    record = dict(values)
+    for name in ("ls_ripple_gain", "decide_response"):
+        real, imaginary = record[name]
+        record[name] = complex(real, imaginary)
+    return Parameters(**record)

@@ -177,12 +177,17 @@ def bisect_step(decodes, low, high, resolution):
         raise BenchError(f"empty bracket {low} to {high}")
     if not decodes(high):
         raise BenchError(f"a step of {high * 1e3:.1f} mV does not decode, so the bisection has no bracket")
+    failed = False
     while high - low > resolution:
         middle = (low + high) / 2
         if decodes(middle):
             high = middle
         else:
-            low = middle
+            low, failed = middle, True
+
+    # A bisection that never saw a failure has only assumed its lower end
+    if not failed:
+        raise BenchError(f"every step down to {high * 1e3:.2f} mV decoded, so no simulated step failed")
     return high, low
 
 

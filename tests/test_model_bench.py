@@ -24,7 +24,7 @@ def threshold_decoder(threshold, calls):
     return decodes
 
 
-@pytest.mark.parametrize("threshold", [0.0531, 0.1499, 0.0021, 0.075])
+@pytest.mark.parametrize("threshold", [0.0531, 0.1499, 0.0031, 0.075])
 def test_bisection_brackets_a_known_threshold(threshold):
     calls = []
     vmin, failing = model_bench.bisect_step(threshold_decoder(threshold, calls), 0.0, 0.150, 0.002)
@@ -32,6 +32,12 @@ def test_bisection_brackets_a_known_threshold(threshold):
     assert vmin - failing <= 0.002
     assert calls[0] == 0.150
     assert len(calls) == 1 + math.ceil(math.log2(0.150 / 0.002))
+
+
+def test_bisection_needs_a_simulated_failure():
+    # A stimulus stuck at the top step would decode everywhere
+    with pytest.raises(model_bench.BenchError, match="no simulated step failed"):
+        model_bench.bisect_step(lambda step: True, 0.0, 0.150, 0.002)
 
 
 def test_bisection_needs_a_decoding_top():
