@@ -96,7 +96,9 @@ def main():
                   if run["step_mv"] in DROOP_STEPS_MV]
         axis.plot(*zip(*points), linestyle="none", marker="o", markersize=4, color=COLOURS[corner],
                   markerfacecolor="none", label=f"transistors {corner}, 75 and 150 mV")
-    axis.axvline(0.22, color="0.6", linewidth=0.6)
+    # Mark where the model runs past the transistor runs
+    axis.axvspan(0.22, DROOPS_V[-1], color="0.93", zorder=0)
+    axis.text(0.24, 1e-6, "past 0.22 V: model only,\nwith no headroom term", fontsize=6)
     axis.set_ylim(FLOOR / 2, 2)
     axis.set_xlabel("droop over 10 us (V)")
     axis.set_ylabel("half-symbol error rate")

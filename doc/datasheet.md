@@ -1,0 +1,206 @@
+# kea-rail datasheet
+
+kea-rail is a SKY130 hard macro that receives 10 Mb/s Manchester-coded debug and
+test commands carried as steps on the microcontroller's core rail. It decodes
+them with no half-symbol error through a 0.22 V droop of the rail and 30 mV of
+digital ripple, and it draws under 200 nA between wake-ups. You supply a 5 uA
+reference current and a 20 MHz clock aligned to the half-symbols, raise enable
+from the always-on timer, and read rx_data once ready is high.
+
+The rail is copied down by a PMOS diode load on a current sink (the level
+shifter), low-pass filtered by an RC baseline tracker, and compared with that
+baseline by a resistor-loaded lvt differential pair (the extractor). A
+differential Schmitt restorer turns the difference into logic. Its hysteresis
+is narrow while the clock is high and a half-symbol is decided, and wide while
+the clock is low and the output is held. A wake-up sequencer brings the chain
+up in a fixed 28 clock cycles.
+
+Every figure below names its source: the extracted layout (the extractor and
+restorer drawn as one core, simulated from its extracted netlist with the other
+blocks as schematics), the schematic, the model, or the RTL. Unless a row says
+otherwise, bench figures come from `signoff sim` of each bench at commit
+ab72fee, and model and minimum-step figures from `make curves` at commit
+4281e22. The three columns are the corners ss_cold (ss, 1.7 V, -40 C, low
+passives), tt (1.8 V, 27 C) and ff_hot (ff, 1.9 V, 85 C, high passives).
+
+## Pins
+
+| Pin | Direction | Level | Function | Supply |
+|---|---|---|---|---|
+| vdd | supply | the core rail, 1.7 to 1.9 V | analog supply, carries the commands | |
+| vccd | supply | the same rail | sequencer, clock gate and output buffer | |
+| vss | ground | 0 V | common ground | |
+| iref | input | 5 uA into the pin, pin near 0.66 V at tt | bias reference for every block | vdd |
+| clk | input | CMOS | 20 MHz clock, rising at each half-symbol boundary | vccd |
+| enable | input | CMOS | high to receive, low to power down; any low pulse restarts the wake-up | vccd |
+| rst_n | input | CMOS | sequencer reset, active low | vccd |
+| rx_data | output | CMOS | restored half-symbol stream | vccd |
+| ready | output | CMOS | high once rx_data is valid | vccd |
+
+vdd and vccd are kept apart so that their currents can be measured. Tie both
+to the core rail. In the SPICE top (spice/kea_rail.spice) the sequencer's
+outputs bias_en, precharge, track and clk_en are ports, and its gated clock
+clk_seq leaves as one, because the sequencer joins each testbench through
+ngspice's d_cosim.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Rail before droop | 1.7 | 1.8 | 1.9 | V |
+| Rail droop, linear over 10 us | | | 0.22 | V |
+| Junction temperature | -40 | 27 | 85 | C |
+| Data step at the vdd pin, settled, peak to peak | | 150 | | mV |
+| Data rate, Manchester | | 10 | | Mb/s |
+| Ripple on the rail at 33 MHz, peak to peak | | | 30 | mV |
+| Clock, 50% duty, high in the first half of each half-symbol | | 20 | | MHz |
+| Reference current into iref | | 5 | | uA |
+
+The figures hold for a rail fed through a lumped network of 0.5 Ohm, 1 nH and
+2 nF of on-die decoupling, with 2 ns transmitter edges. That network rings with
+a Q of 1.4 and overshoots each step by 28% (42 mV, decaying in about 4 ns), so
+the instantaneous rail spans 1.35 V at ss_cold at the end of the droop to
+2.03 V at ff_hot. The peak lies above the 1.95 V at which the PDK
+characterises its 1.8 V devices for a few nanoseconds at each step, as it does
+for every device on the core rail.
+
+## Characteristics
+
+| Parameter | ss_cold | tt | ff_hot | Unit | Source |
+|---|---|---|---|---|---|
+| Half-symbol errors, 127-bit PRBS7, 150 mV steps, droop and ripple | 0 | 0 | 0 | | extracted, link |
+| Rail edge to rx_data delay, worst edge | 13.85 | 11.55 | 10.20 | ns | extracted, link |
+| Enable to first valid bit, droop from enable | 1.572 | 1.572 | 1.572 | us | extracted, wake |
+| Enable to first valid bit, rail already at 1.48 V | 1.572 | | | us | extracted, wake_drooped |
+| Enable to ready | 1.40 | 1.40 | 1.40 | us | RTL, 28 cycles |
+| Smallest decodable step, nominal die, 31-bit pattern with the link's droop | 56.25 | 52.73 | 48.05 | mV | extracted, model bench |
+| The same from the model | 62.32 | 57.34 | 51.76 | mV | model, model bench |
+| Model against transistors | 10.79 | 8.74 | 7.74 | % | model bench |
+| Threshold offset at the rail, three sigma of 30 samples | | 7.61 | | mV | extracted, offset |
+| Active current, vdd pin, averaged over the PRBS | 41.8 | 46.5 | 50.5 | uA | extracted, link |
+| Active current, vccd pin | 1.34 | 1.51 | 1.71 | uA | extracted, link |
+| Power-down current, vdd pin, reference gated | 0.06 | 1.11 | 174.5 | nA | extracted, powerdown |
+| Power-down current, vccd pin, clock running | 4.89 | 2.64 | 0.79 | nA | extracted, powerdown |
+| Sequencer leakage, clock stopped | 0.43 | 0.52 | 3.98 | nA | synthesised cells, powerdown |
+| Baseline tracker time constant | 0.856 | 0.717 | 0.582 | us | extracted, tracker |
+| Clock disturbance of ls_out less baseline, peak to peak | 0.112 | 0.148 | 0.169 | mV | extracted, disturb |
+| Input-referred noise at the extractor input, rms | 248 | 296 | 333 | uV | extracted, model bench (.noise) |
+| ls_out as a share of the rail | 0.570 | 0.700 | 0.806 | | schematic, level_shifter |
+| Level shifter gain at 20 MHz | 0.953 | 0.947 | 0.942 | | schematic, level_shifter |
+| Extractor differential gain at 100 kHz | 5.68 | 5.15 | 4.55 | | schematic, extractor |
+| Extractor output pole | 169 | 184 | 207 | MHz | schematic, extractor |
+| Restorer gap at its input, clock high | 1.98 | 1.68 | 1.58 | mV | schematic, restorer |
+| Restorer gap at its input, clock low | 87.6 | 98.4 | 81.2 | mV | schematic, restorer |
+| Core gap at the extractor input, clock high | 0.83 | 0.68 | 0.65 | mV | extracted, core_gap |
+| Core gap at the extractor input, clock low | 15.9 | 19.4 | 18.0 | mV | extracted, core_gap |
+| Extractor input step to core output | 9.68 | 8.48 | 7.43 | ns | extracted, core |
+
+At the bottom of the droop, on a 1.48 V rail at ss_cold, ls_out sits at 0.510
+of the rail, the level shifter gain is 0.949, the extractor gain 5.17, the
+restorer's gaps 3.08 mV and 85.2 mV, the core's gaps 1.25 mV and 16.9 mV and
+its delay 10.6 ns. The extractor's tail keeps 94.8 mV above its saturation
+voltage there (headroom bench, schematic), with 17.9 uA in the tail and a
+level shifter load VSG of 0.725 V.
+
+The active current is that of the vdd pin. The bench's own 5 uA reference,
+a pfet mirror from the rail, draws another 10.0 to 10.6 uA, which belongs to
+your reference and not to the macro. The sequencer's leakage comes from its 35
+synthesised kit cells at transistor level on a meter of their own. At tt and
+ss_cold most of it is the simulator's gmin of 1e-12 S across the cells'
+junctions, and a run with gmin of 1e-15 S gave 0.17 nA and 0.10 nA there.
+
+The noise is an estimate. ngspice has no periodic noise analysis, so the figure
+is the .noise output of the restorer's load nodes with the clock held high,
+integrated from 10 kHz to 10 GHz and referred to the extractor input by the
+decide path's gain. The poly resistors give 21% of its rms value.
+
+## Wake-up
+
+Enable is synchronised in two flip-flops, and the sequencer then counts clock
+cycles through the phases below. Enable low, or rst_n low, clears every
+register and output at once without waiting for a clock edge, so a low pulse of
+any length powers the chain down and restarts the whole sequence. The clock of
+the sequencer is stopped while enable is low.
+
+| Phase | Cycles | Time at 20 MHz | Asserted |
+|---|---|---|---|
+| Synchronise enable | 2 | 100 ns | |
+| Bias the chain | 4 | 200 ns | bias_en |
+| Precharge the baseline to ls_out | 6 | 300 ns | bias_en, precharge, clk_en |
+| Track the mean with a third of the resistor | 14 | 700 ns | bias_en, track, clk_en |
+| Settle | 2 | 100 ns | bias_en, clk_en |
+| Receive | | from 1.40 us | bias_en, clk_en, ready |
+
+rx_data is valid from the first bit after ready, 1.572 us after enable at every
+corner with data running and the droop starting at enable (wake bench,
+extracted). The counts are parameters of rtl/sequencer.sv. The sequencer's
+self-checking testbench (720,984 checks, none failed) and its reset test (225
+checks, no unknown output) pass in Icarus, and it goes through the PDK's stock
+OpenROAD flow on sky130hd with 1.004 ns of slack at the slow corner and
+0.159 ns at the fast one, both hold, with a 5% derate and no routing violation
+(flow and sequencer benches, `signoff sim` at commit 4281e22).
+
+![Wake-up at ss_cold](plots/wake_ss_cold.png)
+
+## Error rate
+
+The error model (kea_rail/model.py) gives each half-symbol a decision margin at
+the extractor input: half the rail step times the level shifter gain, less the
+droop lag, the baseline wander of the pattern, the ripple that passes the
+extractor and the restorer's load nodes, half the decide gap, half the clock's
+disturbance of ls_out, and the offset. The margin in the hold phase uses the
+wide gap instead. The error probability of a half-symbol is the Gaussian tail
+of its margin over the input noise. The model bench takes every parameter from
+block runs at its own corner and compares the model, for the same nominal die
+with no offset and no noise, with a bisection of the transistors.
+
+The curves below are model figures, with the three-sigma offset of the
+mismatch run (7.61 mV at the rail, taken at tt and applied at every corner) and
+the noise. Circles are the model bench's transistor runs, nominal dies with
+silent devices, and the dotted curves are the model for those same dies. With
+a three-sigma offset the error rate falls below 1e-12 from a step of about
+78 mV at tt, 82 mV at ss_cold and 73 mV at ff_hot, against the 150 mV of the
+link, so the 75 mV stretch figure holds for the nominal die but not for a
+three-sigma one. At 150 mV the model's error rate stays below 1e-15 up to a
+droop over 10 us of 0.61 V at ss_cold, 0.70 V at tt and 0.84 V at ff_hot.
+
+Past the 0.22 V of the specification the droop curves are the model alone. The
+model keeps each block's gains at its corner's bias point and has no headroom
+term, while on a deeper droop the rail falls below the 1.48 V at which the
+extractor's tail margin is checked (94.8 mV at ss_cold). No transistor run
+backs those parts of the curves.
+
+![Error rate against step](plots/error_vs_step.png)
+
+![Error rate against droop](plots/error_vs_droop.png)
+
+The curves' table is doc/error_curves.csv, written by `make curves` with the
+plots.
+
+## Link
+
+![Link at ss_cold](plots/link_ss_cold.png)
+
+The link run at ss_cold, the corner with the longest delay, sends 127 bits of
+PRBS7 as 150 mV steps through the supply network, with the droop starting under
+the counted pattern and the ripple added at the die (extracted core, commit
+4281e22, `make plots`).
+
+## Design notes
+
+The design has no feedback amplifier and no self-biased block. Every current
+comes from the reference pin through the bias mirror, so there is no loop whose
+stability or start-up must be shown, and the wake-up is bound by the
+sequencer's fixed count. In power-down bias_en pulls the bias line to vss
+(0.46 mV at most, bias_mirror bench, schematic) and clamps the restorer's
+internal nodes to the rails, so the analog blocks carry no bias current.
+
+## Layout
+
+![Layout core](plots/core_layout.png)
+
+The extractor and restorer are drawn as one core of 36.5 um by 91.4 um, clean
+in Magic's and KLayout's DRC and matched to its schematic in netgen LVS. The
+lvt input pair is split into four fingers a side, placed ABBA with a dummy at
+each end, with interleaved load resistors. The level shifter, tracker and bias
+mirror are not drawn yet and are judged as schematics.
