@@ -10,12 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-
-def read_wave(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1)
-    return {name: data[:, index] for index, name in enumerate(names)}
+from plot_link import read_wave
 
 
 def main():
