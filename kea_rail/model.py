@@ -148,6 +148,12 @@ def agreement_pct(vmin_model, vmin):
     return 100 * abs(vmin_model - vmin) / vmin
 
 
+def to_record(parameters):
+    # Parameters for JSON, complex gains as (real, imaginary)
+    return {name: (value.real, value.imag) if isinstance(value, complex) else value
+            for name, value in vars(parameters).items()}
+
+
 def from_record(values):
     # Parameters as the model bench writes them, complex gains as (real, imaginary)
     record = dict(values)

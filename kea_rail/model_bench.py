@@ -10,7 +10,7 @@ from pathlib import Path
 
 from kea_rail import eye, model, stimulus
 
-ROOT = Path.cwd()
+ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "tb"
 CELLS = ("bias_mirror", "level_shifter", "baseline_tracker", "core")
 KIT_CELLS = ("sky130_fd_sc_hd__and2_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dlclkp_1")
@@ -95,7 +95,7 @@ class Runner:
         (self.run / ".spiceinit").write_text(
             "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
 
-    def simulate(self, name, template, params=None):
+    def simulate(self, name, template):
         deck = self.run / f"{name}.sp"
         body = expand(DECKS / template, ROOT, self.run, self.cells)
         title, _, rest = body.partition("\n")
@@ -103,7 +103,6 @@ class Runner:
                  f".include {self.header}",
                  f".include {self.netlist}",
                  f".include {self.run / 'kit_cells.spice'}"]
-        lines += [f".param {key}={value:.9g}" for key, value in (params or {}).items()]
         deck.write_text("\n".join(lines) + "\n" + rest + "\n")
 
         # Run ngspice on one thread in the run folder
@@ -317,8 +316,7 @@ def main():
         return 1
 
     # Keep the record for the datasheet curves
-    record = {"parameters": {key: (value.real, value.imag) if isinstance(value, complex) else value
-                             for key, value in vars(parameters).items()},
+    record = {"parameters": model.to_record(parameters),
               "first_half": PATTERN_FIRST_HALF, "count": PATTERN_COUNT,
               "vmin_mv": vmin * 1e3, "failing_mv": failing * 1e3, "vmin_model_mv": vmin_model * 1e3,
               "runs": runs}

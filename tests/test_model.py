@@ -161,3 +161,8 @@ def test_pattern_window_is_checked():
     with pytest.raises(ValueError):
         model.Conditions(ALTERNATING, 70, 20)
     assert replace(plain(), tau_s=1e-6).tau_s == 1e-6
+
+
+def test_record_keeps_every_parameter():
+    parameters = plain(ls_ripple_gain=0.9 - 0.2j, decide_response=0.85j, offset_v=1e-3)
+    assert model.from_record(model.to_record(parameters)) == parameters
