@@ -2,26 +2,10 @@
 
 import argparse
 import math
-import pathlib
 
 import gdstk
 
-GRID = 0.005
-
-NWELL = (64, 20)
-DIFF_TAP = (65, 44)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-M1 = (68, 20)
-VIA1 = (68, 44)
-M2 = (69, 20)
-VIA2 = (69, 44)
-M3 = (70, 20)
-NSDM = (93, 44)
-PSDM = (94, 20)
-LABEL = {M2: (69, 5), M3: (70, 5)}
-PIN = {M2: (69, 16), M3: (70, 16)}
+from common import DIFF_TAP, LI, LICON, M1, M2, M3, MCON, NSDM, NWELL, PSDM, VIA1, VIA2, Layout, read_bodies, snap, write
 
 TRACK_WIDTH = 0.3
 TRACK_PITCH = 0.6
@@ -145,44 +129,6 @@ PORTS = {
 }
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-class Layout:
-    def __init__(self, cell):
-        self.cell = cell
-
-    def rect(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
-        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-    def cuts(self, layer, size, space, x0, y0, x1, y1):
-        """Fill a box with a centred array of square cuts."""
-        nx = max(1, int((x1 - x0 - size) // (size + space)) + 1)
-        ny = max(1, int((y1 - y0 - size) // (size + space)) + 1)
-        span_x = nx * size + (nx - 1) * space
-        span_y = ny * size + (ny - 1) * space
-        left = snap((x0 + x1 - span_x) / 2)
-        bottom = snap((y0 + y1 - span_y) / 2)
-        for i in range(nx):
-            for j in range(ny):
-                x = left + i * (size + space)
-                y = bottom + j * (size + space)
-                self.rect(layer, x, y, x + size, y + size)
-
-    def via1(self, x, y):
-        self.rect(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-
-    def via2(self, x, y):
-        self.rect(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-
-    def label(self, layer, text, x, y, x0, y0, x1, y1):
-        self.rect(PIN[layer], x0, y0, x1, y1)
-        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
-
-
 def transform(box, origin, flipped, mirrored):
     (x0, y0), (x1, y1) = box
     sy = -1 if flipped else 1
@@ -249,12 +195,7 @@ def main():
     args = parser.parse_args()
 
     # read device bodies
-    library = gdstk.Library("kea_rail_core")
-    bodies = {}
-    for path in sorted(pathlib.Path(args.devices).glob("kr_*.gds")):
-        for cell in gdstk.read_gds(str(path)).cells:
-            bodies[cell.name] = cell
-            library.add(cell)
+    library, bodies = read_bodies(args.devices, "kea_rail_core")
     print(f"core: read {len(bodies)} device bodies")
 
     top = library.new_cell("core")
@@ -379,11 +320,7 @@ def main():
         draw.label(M2, net, x + 0.3, ty, x, ty - TRACK_WIDTH / 2, x + 0.6, ty + TRACK_WIDTH / 2)
 
     # write the library
-    out = pathlib.Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(out))
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"core: wrote {out}, {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    write(library, top, args.out, "core")
 
 
 def strip(draw, kind, y, bar_left, bar_right):

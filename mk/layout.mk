@@ -1,24 +1,27 @@
-# Layout core
+# Drawn blocks
 
-MAGIC       ?= magic
-MAGIC_RC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DEVICE_DIR  := $(BUILD)/layout/devices
-CORE_GDS    := $(BUILD)/gds/core.gds
+MAGIC    ?= magic
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BLOCKS   := core level_shifter baseline_tracker bias_mirror
+DRAWN    := $(filter $(BLOCKS),$(patsubst layout/%.py,%,$(wildcard layout/*.py)))
+GDS      := $(DRAWN:%=$(BUILD)/gds/%.gds)
 
 .PHONY: layout layout-plot
 all: layout
-layout: $(CORE_GDS)
+layout: $(GDS)
 
-# device bodies from the kit's generators
-$(DEVICE_DIR)/.done: layout/devices.tcl
+.PRECIOUS: $(BUILD)/layout/%/.done
+
+# device bodies from the kit's generators, one folder a block
+$(BUILD)/layout/%/.done: layout/%_bodies.tcl layout/body.tcl
 	@mkdir -p $(@D)
-	cd $(@D) && $(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) ../../../layout/devices.tcl </dev/null >magic.log 2>&1 || { cat magic.log; exit 1; }
+	cd $(@D) && $(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/$*_bodies.tcl </dev/null >magic.log 2>&1 || { cat magic.log; exit 1; }
 	@grep '^devices:' $(@D)/magic.log
 	@touch $@
 
-$(CORE_GDS): layout/core.py $(DEVICE_DIR)/.done
-	$(PYTHON) layout/core.py --devices $(DEVICE_DIR) --out $@
+$(BUILD)/gds/%.gds: layout/%.py layout/common.py $(BUILD)/layout/%/.done
+	$(PYTHON) layout/$*.py --devices $(BUILD)/layout/$* --out $@
 
-# picture for the notes, outside CI
-layout-plot: $(CORE_GDS)
-	$(PYTHON_EXE) layout/plot.py $(CORE_GDS) doc/plots/core_layout.png
+# pictures for the datasheet, outside CI
+layout-plot: $(GDS)
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/core.gds doc/plots/core_layout.png

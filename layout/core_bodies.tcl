@@ -1,16 +1,6 @@
 # Core device bodies
 
-proc body {name device params} {
-    puts "devices: drawing $name"
-    load $name -silent
-    set p [sky130::sky130_fd_pr__${device}_defaults]
-    dict set p guard 0
-    foreach {key value} $params {
-        dict set p $key $value
-    }
-    sky130::sky130_fd_pr__${device}_draw $p
-    gds write $name.gds
-}
+source [file join [file dirname [info script]] body.tcl]
 
 # extractor
 body kr_nlvt_w5_l1 nfet_01v8_lvt {w 5 l 1 nf 1 topc 1 botc 0}
