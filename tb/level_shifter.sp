@@ -1,10 +1,14 @@
 * level shifter gain to 20 MHz
 .include $ROOT/tb/supply.inc
+.include $ROOT/spice/bias_mirror.spice
+.include $ROOT/spice/level_shifter.spice
+.include $ROOT/spice/baseline_tracker.spice
 .include $ROOT/spice/extractor.spice
 .include $ROOT/spice/restorer.spice
 
-* The blocks above are schematics, and so are this bench's figures. The drawn
-* core is judged in its own configuration and in the macro benches.
+* signoff replaces the copies above of every cell that the configuration lists,
+* with its extraction where the configuration gives a layout. The extractor and
+* restorer stay schematics here, because the drawn core joins them in one cell.
 
 * rail with a small-signal source, every block on vbn as in the macro
 vrail vdd 0 dc {vdd} ac 1
