@@ -30,24 +30,27 @@ EXTRACTOR_TAILS = [
 
 EXTRACTOR_PAIR = [
     ("xdummy1", "kr_nlvt_w5_l1", DUMMY, ""),
-    ("xinp1", "kr_nlvt_w5_l1", FINGER_P, ""),
+    ("xinp1", "kr_nlvt_w5_l1", FINGER_P, "m"),
     ("xinn1", "kr_nlvt_w5_l1", FINGER_N, ""),
     ("xinn2", "kr_nlvt_w5_l1", FINGER_N, "m"),
-    ("xinp2", "kr_nlvt_w5_l1", FINGER_P, "m"),
-    ("xinp3", "kr_nlvt_w5_l1", FINGER_P, ""),
+    ("xinp2", "kr_nlvt_w5_l1", FINGER_P, ""),
+    ("xinp3", "kr_nlvt_w5_l1", FINGER_P, "m"),
     ("xinn3", "kr_nlvt_w5_l1", FINGER_N, ""),
     ("xinn4", "kr_nlvt_w5_l1", FINGER_N, "m"),
-    ("xinp4", "kr_nlvt_w5_l1", FINGER_P, "m"),
+    ("xinp4", "kr_nlvt_w5_l1", FINGER_P, ""),
     ("xdummy2", "kr_nlvt_w5_l1", DUMMY, "m"),
 ]
 
-# Each load is split in two series halves, interleaved ABBA. The halves of one
-# load meet at their top ends, so both load nodes reach the bottom channel.
+# Each load is split in two series halves, interleaved ABBA between two shorted
+# dummies. The halves of one load meet at their top ends, so both load nodes
+# reach the bottom channel.
 EXTRACTOR_LOADS = [
+    ("xloadd1", "kr_res_l11p85", {"b": "vdd", "t": "vdd"}, ""),
     ("xloadp1", "kr_res_l11p85", {"b": "outp", "t": "midp"}, ""),
     ("xloadn1", "kr_res_l11p85", {"b": "outn", "t": "midn"}, ""),
     ("xloadn2", "kr_res_l11p85", {"b": "vdd", "t": "midn"}, ""),
     ("xloadp2", "kr_res_l11p85", {"b": "vdd", "t": "midp"}, ""),
+    ("xloadd2", "kr_res_l11p85", {"b": "vdd", "t": "vdd"}, ""),
 ]
 
 # restorer rows, left to right
@@ -97,11 +100,12 @@ ROWS = [
 ]
 
 # Nets that reach more than one channel zone meet on a metal3 column. The
-# differential pairs sit mirrored about the axis like their devices.
+# differential pairs sit mirrored about the axis like their devices. The outp
+# and outn columns pass the pair and load rows in the gaps between bodies, so
+# no segment or finger lies under either.
 COLUMNS = {
-    "tail_e": 0.0,
-    "outp": -1.2,
-    "outn": 1.2,
+    "outp": -2.17,
+    "outn": 2.17,
     "a": -3.0,
     "b": 3.0,
     "m": 6.0,
@@ -113,18 +117,47 @@ COLUMNS = {
     "vbn": -17.0,
 }
 
+# A substrate ring, tied to vss, closes round the pair and its loads: strips
+# below the pair and above the loads, and a side strip at each end.
+RING = ("extractor pair", "extractor loads")
+RING_CLEARANCE = 1.8
+TIE_PITCH = 2.0
+
 # Tracks of these nets sit next to their rows, for the shortest stubs.
 NEAR = ["out"]
 
+# Pads sent past their own zone, by row: the pair's sources and dummies drop to
+# the tails' tracks, so their stubs cross outp and outn alike and tail_e runs
+# beside neither.
+PAD_ZONES = {
+    ("extractor pair", "tail_e"): "low",
+}
+
+# Track order bottom to top, where it must be set. A shield is a supply track
+# with no pads, so that both nets of a pair have the same neighbours.
+SHIELD = " shield"
+TRACK_ORDER = {
+    (1, "low"): ["vss", "tail_e"],
+    (1, "high"): ["vss", "outn", "outp", "vss shield"],
+    (2, "low"): ["vss", "baseline", "ls_out"],
+    (2, "high"): ["vdd", "outp", "outn"],
+    (3, "high"): ["out_n", "bias_en", "bias_n", "m", "vss", "outp", "vbn", "outn", "vss shield"],
+    (5, "low"): ["clk_gated", "out_n", "bias_en", "vdd", "b", "a"],
+}
+
+# Each pair's tracks span the same width in every zone that holds both.
+MATCHED = [("outp", "outn"), ("a", "b")]
+
 # port tracks by channel zone, and the edge each leaves from
 # vbn stays in the lower channels and clk_gated in the top one, so the two never
-# cross and no shield is drawn.
+# cross. clk_gated leaves upwards on metal3 from the hold switch's gate on the
+# axis, so that it crosses a and b alike and runs beside neither.
 PORTS = {
     (0, "high", "vbn"): "left",
     (2, "low", "ls_out"): "left",
     (2, "low", "baseline"): "left",
     (3, "high", "bias_en"): "left",
-    (5, "low", "clk_gated"): "left",
+    (5, "low", "clk_gated"): "top",
     (4, "low", "rx"): "left",
 }
 
@@ -167,9 +200,11 @@ def orientation(row_flipped, flags):
     return row_flipped != ("t" in flags), "m" in flags
 
 
-def zone_of(index, pin, flipped):
+def zone_of(index, pin, flipped, part=None):
     """Pads going up land in the low zone of the channel above, pads going down in the high zone below."""
-    return (index + 1, "low") if pin_up(pin, flipped) else (index, "high")
+    if pin_up(pin, flipped):
+        return index + 1, part or "low"
+    return index, part or "high"
 
 
 def place_row(bodies, devices, centre_pair, gap):
@@ -207,13 +242,17 @@ def main():
 
     # sort pads into channel zones
     zones = {}
-    for index, (_, devices, flipped, _, _, _) in enumerate(ROWS):
+    for index, (title, devices, flipped, _, _, _) in enumerate(ROWS):
         for _, _, nets, flags in devices:
             for pin, net in nets.items():
-                zone = zone_of(index, pin, orientation(flipped, flags)[0])
+                zone = zone_of(index, pin, orientation(flipped, flags)[0], PAD_ZONES.get((title, net)))
                 zones.setdefault(zone, [])
                 if net not in zones[zone]:
                     zones[zone].append(net)
+    for zone, order in TRACK_ORDER.items():
+        if sorted(net for net in order if not net.endswith(SHIELD)) != sorted(zones[zone]):
+            raise SystemExit(f"core: zone {zone} holds {zones[zone]}, not {order}")
+        zones[zone] = list(order)
 
     # size the supply bars beside the widest row
     x_min = min(x for xs in xs_by_row for x in xs.values()) - 2.0
@@ -232,7 +271,9 @@ def main():
     for channel in range(len(ROWS) + 1):
         y += 0.8
         for part in ("low", "high"):
-            nets = sorted(zones.get((channel, part), []), key=lambda net: (net in NEAR) == (part == "high"))
+            nets = zones.get((channel, part), [])
+            if (channel, part) not in TRACK_ORDER:
+                nets = sorted(nets, key=lambda net: (net in NEAR) == (part == "high"))
             for net in nets:
                 track_y[(channel, part, net)] = snap(y + TRACK_WIDTH / 2)
                 y += TRACK_PITCH
@@ -242,13 +283,17 @@ def main():
             tap_below = ROWS[channel][2]
             row_base.append((snap(y), tap_below))
             y += row_heights[channel] + TAP_HEIGHT + 2 * TAP_GAP + 0.7
+            if ROWS[channel][0] == RING[0]:
+                y += TAP_HEIGHT + 2 * TAP_GAP
     top_y = snap(y)
 
     # place bodies on their row's base line
     stubs = []
+    strips = []
+    ring_y = []
     for index, ((title, devices, flipped, _, tap, _), xs) in enumerate(zip(ROWS, xs_by_row)):
         base, tap_below = row_base[index]
-        body_bottom = base + (TAP_HEIGHT + 2 * TAP_GAP if tap_below else 0.0)
+        body_bottom = base + (TAP_HEIGHT + 2 * TAP_GAP if tap_below or title == RING[0] else 0.0)
         for name, body_name, nets, flags in devices:
             turned, mirrored = orientation(flipped, flags)
             body = bodies[body_name]
@@ -260,43 +305,87 @@ def main():
             for pin, net in nets.items():
                 x0, y0, x1, y1 = transform(pads[pin], origin, turned, mirrored)
                 up = pin_up(pin, turned)
-                zone = zone_of(index, pin, turned)
+                zone = zone_of(index, pin, turned, PAD_ZONES.get((title, net)))
                 stubs.append((net, snap((x0 + x1) / 2), y1 if up else y0, up, zone))
 
         # substrate or well tie along the row
         row_top = body_bottom + row_heights[index]
         tap_y = base + TAP_GAP if tap_below else row_top + TAP_GAP
-        strip(draw, tap, tap_y, bar_left, bar_right)
+        strips.append((strip(draw, tap, tap_y, bar_left, bar_right), tap))
+        if title == RING[0]:
+            strips.append((strip(draw, tap, base + TAP_GAP, bar_left, bar_right), tap))
+            ring_y.append(base + TAP_GAP)
+        if title == RING[1]:
+            ring_y.append(tap_y + TAP_HEIGHT)
         if tap == "ntap":
             draw.rect(NWELL, bar_left[1] + 0.5, body_bottom - 0.5, bar_right[1] + 0.3, tap_y + TAP_HEIGHT)
         print(f"core: placed {title}, {len(devices)} bodies")
 
+    # ring sides beside the pair and its loads
+    ring_rows = [xs for row, xs in zip(ROWS, xs_by_row) if row[0] in RING]
+    half = max(abs(x) for xs in ring_rows for x in xs.values()) + RING_CLEARANCE
+    edges = sorted((y0, y1) for (_, y0, _, y1), _ in strips if ring_y[0] <= y0 and y1 <= ring_y[1])
+    for (_, below), (above, _) in zip(edges, edges[1:]):
+        for side in (-1, 1):
+            ptap(draw, side * half - TAP_HEIGHT / 2, below, side * half + TAP_HEIGHT / 2, above)
+
     # metal1 stubs from pads to their tracks
     reach = {}
+    spans = []
     for net, x, y, up, zone in stubs:
         ty = track_y[(zone[0], zone[1], net)]
         end = ty + 0.165 if up else ty - 0.165
-        draw.rect(M1, x - STUB_WIDTH / 2, y - (0.1 if up else -0.1), x + STUB_WIDTH / 2, end)
+        bottom, top_end = sorted((y - (0.1 if up else -0.1), end))
+        draw.rect(M1, x - STUB_WIDTH / 2, bottom, x + STUB_WIDTH / 2, top_end)
+        spans.append((x, bottom, top_end))
         draw.via1(x, ty)
         reach.setdefault((zone[0], zone[1], net), []).append(x)
+
+    # tie every strip to its supply along its length, between the stubs
+    ties = 0
+    for (x0, y0, x1, y1), kind in strips:
+        blocked = [x for x, bottom, top_end in spans if bottom < y1 + 0.2 and top_end > y0 - 0.2]
+        ties += tie_along(draw, kind, x0, y0, x1, y1, blocked, bar_left if kind == "ptap" else bar_right)
+    print(f"core: {len(strips)} tie strips, {ties} ties along them")
+
+    # track extents, the same for both nets of a matched pair
+    extent = {}
+    for key in track_y:
+        xs = list(reach.get(key, []))
+        if key[2] in COLUMNS:
+            xs.append(COLUMNS[key[2]])
+        if xs:
+            extent[key] = (min(xs) - 0.3, max(xs) + 0.3)
+    for first, second in MATCHED:
+        for (channel, part, net) in list(extent):
+            if net == first and (channel, part, second) in extent:
+                pair = ((channel, part, first), (channel, part, second))
+                span = (min(extent[key][0] for key in pair), max(extent[key][1] for key in pair))
+                half = max(-span[0], span[1])
+                for key in pair:
+                    extent[key] = (-half, half)
+
+    # shields span every track of their zone
+    for key in track_y:
+        if key[2].endswith(SHIELD):
+            spans = [extent[other] for other in extent if other[:2] == key[:2]]
+            extent[key] = (min(span[0] for span in spans), max(span[1] for span in spans))
 
     # metal2 tracks, reaching columns, bars and port edges
     column_y = {}
     for (channel, part, net), ty in track_y.items():
-        xs = list(reach.get((channel, part, net), []))
         if net in COLUMNS:
-            xs.append(COLUMNS[net])
             column_y.setdefault(net, []).append(ty)
-        left = min(xs) - 0.3
-        right = max(xs) + 0.3
-        if net == "vss" or PORTS.get((channel, part, net)) == "left":
+        left, right = extent[(channel, part, net)]
+        supply = net.removesuffix(SHIELD)
+        if supply == "vss" or PORTS.get((channel, part, net)) == "left":
             left = edge_left
-        if net == "vdd" or PORTS.get((channel, part, net)) == "right":
+        if supply == "vdd" or PORTS.get((channel, part, net)) == "right":
             right = edge_right
         draw.rect(M2, left, ty - TRACK_WIDTH / 2, right, ty + TRACK_WIDTH / 2)
-        if net == "vss":
+        if supply == "vss":
             draw.cuts(VIA2, 0.2, 0.2, bar_left[0] + 0.1, ty - 0.1, bar_left[1] - 0.1, ty + 0.1)
-        if net == "vdd":
+        if supply == "vdd":
             draw.cuts(VIA2, 0.2, 0.2, bar_right[0] + 0.1, ty - 0.1, bar_right[1] - 0.1, ty + 0.1)
         if net in COLUMNS:
             draw.via2(COLUMNS[net], ty)
@@ -316,6 +405,12 @@ def main():
     # port labels at the edges
     for (channel, part, net), edge in PORTS.items():
         ty = track_y[(channel, part, net)]
+        if edge == "top":
+            x = sum(extent[(channel, part, net)]) / 2
+            draw.via2(x, ty)
+            draw.rect(M3, x - COLUMN_WIDTH / 2, ty - 0.2, x + COLUMN_WIDTH / 2, top_y)
+            draw.label(M3, net, x, top_y - 0.3, x - COLUMN_WIDTH / 2, top_y - 0.6, x + COLUMN_WIDTH / 2, top_y)
+            continue
         x = edge_left if edge == "left" else edge_right - 0.6
         draw.label(M2, net, x + 0.3, ty, x, ty - TRACK_WIDTH / 2, x + 0.6, ty + TRACK_WIDTH / 2)
 
@@ -323,24 +418,52 @@ def main():
     write(library, top, args.out, "core")
 
 
+def ptap(draw, x0, y0, x1, y1, implant=PSDM):
+    """Substrate or well tap in local interconnect, with contacts along it."""
+    draw.rect(DIFF_TAP, x0, y0, x1, y1)
+    draw.rect(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    if x1 - x0 > y1 - y0:
+        draw.cuts(LICON, 0.17, 0.17, x0 + 0.12, y0, x1 - 0.12, y1)
+    else:
+        draw.cuts(LICON, 0.17, 0.17, x0, y0 + 0.12, x1, y1 - 0.12)
+    draw.rect(LI, x0, y0, x1, y1)
+
+
+def tie_along(draw, kind, x0, y0, x1, y1, blocked, bar):
+    """Strap a strip in metal2 from its bar, joined to it wherever no stub crosses."""
+    reach = 0.145 + 0.14 + STUB_WIDTH / 2
+    count = 0
+    x = x0 + 0.5
+    last = None
+    while x < x1 - 0.5:
+        clear = all(abs(x - stub) >= reach for stub in blocked) and not bar[0] - 0.5 < x < bar[1] + 0.5
+        if clear and (last is None or x - last >= TIE_PITCH):
+            draw.rect(MCON, x - 0.085, (y0 + y1) / 2 - 0.085, x + 0.085, (y0 + y1) / 2 + 0.085)
+            draw.rect(M1, x - 0.145, y0, x + 0.145, y1)
+            draw.via1(x, (y0 + y1) / 2)
+            last = x
+            count += 1
+        x += 0.05
+    draw.rect(M2, min(x0, bar[0] + 0.1), y0, max(x1, bar[1] - 0.1), y1)
+    return count
+
+
 def strip(draw, kind, y, bar_left, bar_right):
     """Tie strip in local interconnect, joined to its supply bar by a via stack."""
     if kind == "ptap":
-        x0, x1 = bar_left[0] + 0.2, bar_right[0] - 1.0
+        x0, x1 = bar_left[0] + 0.2, bar_right[0] + 0.5
     else:
         x0, x1 = bar_left[1] + 1.0, bar_right[1] - 0.2
         draw.rect(NWELL, x0 - 0.5, y - 0.5, x1 + 0.5, y + TAP_HEIGHT + 0.5)
     y1 = y + TAP_HEIGHT
-    draw.rect(DIFF_TAP, x0, y, x1, y1)
-    draw.rect(PSDM if kind == "ptap" else NSDM, x0 - 0.125, y - 0.125, x1 + 0.125, y1 + 0.125)
-    draw.cuts(LICON, 0.17, 0.17, x0 + 0.12, y, x1 - 0.12, y1)
-    draw.rect(LI, x0, y, x1, y1)
+    ptap(draw, x0, y, x1, y1, PSDM if kind == "ptap" else NSDM)
     bar = bar_left if kind == "ptap" else bar_right
     draw.cuts(MCON, 0.17, 0.19, bar[0] + 0.2, y, bar[1] - 0.2, y1)
     draw.rect(M1, bar[0] + 0.1, y, bar[1] - 0.1, y1)
     draw.cuts(VIA1, 0.15, 0.17, bar[0] + 0.2, y + 0.06, bar[1] - 0.2, y1 - 0.06)
     draw.rect(M2, bar[0] + 0.1, y, bar[1] - 0.1, y1)
     draw.cuts(VIA2, 0.2, 0.2, bar[0] + 0.2, y, bar[1] - 0.2, y1)
+    return x0, y, x1, y1
 
 
 if __name__ == "__main__":

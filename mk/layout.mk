@@ -25,3 +25,10 @@ $(BUILD)/gds/%.gds: layout/%.py layout/common.py $(BUILD)/layout/%/.done
 # pictures for the datasheet, outside CI
 layout-plot: $(GDS)
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/core.gds doc/plots/core_layout.png
+
+# matched nets of the extracted core, outside CI
+.PHONY: core-match
+core-match: $(BUILD)/gds/core.gds
+	signoff extract signoff/core.toml core
+	$(PYTHON) tools/net_caps.py $(BUILD)/extracted/core.spice --pair outp outn --pair xrestore_a xrestore_b \
+	    --pair ls_out baseline --to outp outn xextract_tail --to xrestore_a xrestore_b clk_gated
