@@ -22,14 +22,16 @@ xcore vdd vss ls_out baseline vbn clk_gated bias_en_i rx core
 * output buffer
 xbufrx rx vss vss vccd vccd rx_data sky130_fd_sc_hd__buf_2
 
-* estimated wire loads
-cwvbn vbn vss 40f
-cwls ls_out vss 20f
-cwbase baseline vss 15f
-cwrx rx vss 10f
-cwclk clk_gated vss 15f
-cwbias bias_en_i vss 20f
-cwpre precharge_i vss 10f
-cwtrk track_i vss 10f
-cwclken clk_en_i vss 5f
+* Estimated wire loads of the nets between blocks, until the macro is
+* assembled. Each block's own wiring comes from its extraction, so only the
+* routes between them stand here.
+cwvbn vbn vss 40f $ mirror to the level shifter's sinks and the core's tails, the longest analog route
+cwls ls_out vss 20f $ level shifter to the tracker and the extractor's gate
+cwbase baseline vss 15f $ tracker capacitor to the extractor's gate
+cwrx rx vss 10f $ core to the output buffer
+cwclk clk_gated vss 15f $ clock gate to the hold switch
+cwbias bias_en_i vss 20f $ buffer to the mirror and the core
+cwpre precharge_i vss 10f $ buffer to the tracker
+cwtrk track_i vss 10f $ buffer to the tracker
+cwclken clk_en_i vss 5f $ buffer to the clock gate, beside it
 .ends

@@ -1,6 +1,10 @@
 * baseline tracker time constant
 .include $ROOT/tb/supply.inc
 .include $ROOT/spice/kea_rail.spice
+.include $ROOT/spice/bias_mirror.spice
+.include $ROOT/spice/level_shifter.spice
+.include $ROOT/spice/baseline_tracker.spice
+.include $ROOT/spice/core.spice
 
 * rail with a 50 mV step at 2 us
 vrail src vss pwl(0 {vdd} 2u {vdd} 2.002u {vdd+0.05})

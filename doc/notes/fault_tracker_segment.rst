@@ -1,19 +1,52 @@
 Planted fault: a short tracker segment
 ======================================
 
-The planted circuit fault (tests/faults/tracker_short_segment.patch) draws the
-middle segment of the baseline tracker's resistor 12.5 um long where it should
-be 125 um, a slip of one digit. The resistor keeps about 70% of its value, and
-the time constant falls with it. The tracker bench then reads 0.413 us at
-ff_hot, 0.508 us at tt and 0.607 us at ss_cold (signoff sim of a patched copy
-at commit 1e252fd), so row tau_us fails at ff_hot, which is the [[fault]]
-entry's target.
+The planted fault (tests/faults/tracker_short_segment.patch) draws the middle
+segment of the baseline tracker's resistor 12.5 um long where it should be
+125 um, a slip of one digit in the layout's body list. The patch adds a
+12.5 um body to layout/baseline_tracker_bodies.tcl and gives it to xr2 in
+layout/baseline_tracker.py. The layout script aligns the segments at their
+bottom ends and runs each top terminal to its track, so the short segment is
+still wired between mid and tap, and the layout stays clean in DRC. The
+resistor keeps about 70% of its value, and the time constant falls with it.
+
+The tracker's configuration runs the fault with ``build = "make layout"``, so
+row tau_us is simulated on the extraction of the faulty layout. It fails at
+ff_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tau_us, clean (us)
+     - tau_us, with the fault (us)
+   * - tt
+     - 0.754
+     - 0.536
+   * - ss_cold
+     - 0.895
+     - 0.636
+   * - ff_hot
+     - 0.616
+     - 0.439
+
+Both columns come from ``signoff run signoff/baseline_tracker.toml -j 2`` on
+the extracted tracker (uncommitted tree on top of e931f4a), the clean one from
+its spec check and the faulty one from its faults check.
+
+LVS refuses the faulty layout as well. Series resistors are merged before
+the match, and the merged xr2 and xr3 read 137.5 um against the schematic's
+250 um (``signoff run signoff/baseline_tracker.toml --only lvs`` on the
+patched layout, same tree). The [[fault]] entry still aims at row tau_us,
+because the faults check runs only the named row.
 
 The time constant is a parameter of the error model, so the fault moves the
-model's figures too. Both runs below are the model bench at tt on the
-extracted core, the clean one from ``make curves`` at commit 4281e22 and the
-faulty one on a patched copy of commit 1e252fd with the model bench of
-4281e22. The circuits are the same in both commits.
+model's figures too. The runs below are the model bench at tt on the
+extracted core, with the earlier schematic form of the fault (xr2 at 12.5 um
+in spice/baseline_tracker.spice). The clean one is from ``make curves`` at
+commit 4281e22 and the faulty one from a patched copy of commit 1e252fd with
+the model bench of 4281e22. The model bench has not been run on the drawn
+tracker.
 
 .. list-table::
    :header-rows: 1

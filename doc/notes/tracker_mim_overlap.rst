@@ -1,0 +1,39 @@
+Tracker capacitor plate overlap in the extraction
+=================================================
+
+The extracted baseline tracker carries 98.9 fF of wiring capacitance from
+baseline to vss, and its time constant reads about 5% above the schematic's
+at every corner. Most of that capacitance is not wiring. Magic's sky130A tech
+file counts metal4 over metal3 at 84 aF/um2 wherever the two overlap, and
+the MiM plate (capm) is a metal3 type in it. The top plate's metal4 covers
+877 um2 of capm, so the extraction adds its overlap to the device, whose
+model already holds the whole plate capacitance. The kit's own 30 by 30 um
+body, extracted alone in Magic with ``ext2spice cthresh 0``, reads 79.0 fF
+between its plates beside the cap_mim_m3_1 device.
+
+The remaining 20 fF is the baseline's own wiring: the metal3 column from
+one switch to the other, the tracks in both channels and the strap onto the
+top plate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tau_us, schematic (us)
+     - tau_us, extracted (us)
+   * - tt
+     - 0.716
+     - 0.754
+   * - ss_cold
+     - 0.854
+     - 0.895
+   * - ff_hot
+     - 0.581
+     - 0.616
+
+The schematic column is from ``signoff sim signoff/baseline_tracker.toml
+tracker --corner CORNER --schematic`` and the extracted one from ``signoff run
+signoff/baseline_tracker.toml -j 2``, both on the uncommitted tree on top of
+e931f4a. The sign-off simulates the extraction as it is, so the rows are
+judged with the extra 79 fF. That errs towards a longer time constant, and
+ss_cold keeps 10% of margin below the 1 us ceiling.
