@@ -33,6 +33,7 @@ class Conditions:
     half_symbol_s: float = 50e-9
     droop_start_s: float = 2e-6
     droop_slope_v_s: float = -0.22 / 10e-6
+    droop_length_s: float = 10e-6
     ripple_v: float = 0.015       # peak
     ripple_hz: float = 33e6
     halves: np.ndarray = field(init=False, repr=False, compare=False)
@@ -61,9 +62,12 @@ def baseline_wander(conditions, parameters):
 
 def droop_lag(conditions, parameters):
     # ls_out less baseline from the droop ramp, negative while the rail falls
-    since = np.clip(decision_times(conditions, parameters) - conditions.droop_start_s, 0, None)
+    # and decaying once it rests at the bottom
+    elapsed = decision_times(conditions, parameters) - conditions.droop_start_s
+    since = np.clip(elapsed, 0, conditions.droop_length_s)
+    after = np.clip(elapsed - conditions.droop_length_s, 0, None)
     return (parameters.ls_gain * conditions.droop_slope_v_s * parameters.tau_s
-            * (1 - np.exp(-since / parameters.tau_s)))
+            * (1 - np.exp(-since / parameters.tau_s)) * np.exp(-after / parameters.tau_s))
 
 
 def ripple_passed(times, conditions, parameters):

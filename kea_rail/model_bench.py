@@ -4,8 +4,10 @@ import json
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 from kea_rail import eye, model, stimulus
@@ -15,9 +17,10 @@ DECKS = ROOT / "tb"
 CELLS = ("bias_mirror", "level_shifter", "baseline_tracker", "core")
 KIT_CELLS = ("sky130_fd_sc_hd__and2_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dlclkp_1")
 
-# Pattern: the link's PRBS7 stream, 31 bits counted from the link's first half-symbol
+# Pattern: the link's PRBS7 stream from the link's first half-symbol (2.0 us)
+# to 13.1 us, through the whole droop ramp and 1.1 us of its bottom
 PATTERN_FIRST_HALF = stimulus.LINK_FIRST_HALF
-PATTERN_COUNT = 62
+PATTERN_COUNT = 222
 
 # Bisection of the rail step, in volts
 STEP_MAX_V = 0.150
@@ -62,6 +65,64 @@ def expand(path, root, run, cells, seen=()):
     return "\n".join(lines)
 
 
+def place_cosimulators(text, run):
+    """Copy each d_cosim program into the run folder and name it there by a relative path."""
+    # ngspice lowers the case of every path in a deck, so an absolute path to the
+    # .vvp fails under any folder with a capital letter, and the copy's own name
+    # must be lower case too.
+    def relative(match):
+        source = Path(match.group(2))
+        if not source.is_file():
+            raise BenchError(f"co-simulator {source} not found")
+        name = source.name.lower()
+        target = Path(run) / name
+        if source.resolve() != target.resolve():
+            shutil.copyfile(source, target)
+        return f'{match.group(1)}"./{name}"'
+    return re.sub(r'(sim_args\s*=\s*\[\s*)"([^"]+)"', relative, text)
+
+
+def cosimulator_failed(output):
+    """Name the first sign in ngspice's output that a co-simulator did not load."""
+    for pattern in (r"mismatched XSPICE/co-simulator \w+ counts", r"^.*\.vvp: Unable to open input file"):
+        found = re.search(pattern, output, re.IGNORECASE | re.MULTILINE)
+        if found:
+            return found.group(0).strip()
+    return None
+
+
+def run_ngspice(deck, folder, limit_s):
+    """Run a deck in batch mode; stop at once if a co-simulator did not load."""
+    # An unloaded co-simulator can leave ngspice waiting with no end, so its
+    # warning is read as the output arrives.
+    try:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdin=subprocess.DEVNULL,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except FileNotFoundError:
+        raise BenchError("ngspice not found")
+    expired = threading.Event()
+
+    def stop():
+        expired.set()
+        process.kill()
+
+    timer = threading.Timer(limit_s, stop)
+    timer.start()
+    lines, failed = [], None
+    try:
+        for line in process.stdout:
+            lines.append(line)
+            failed = cosimulator_failed(line)
+            if failed:
+                process.kill()
+                break
+        process.wait()
+    finally:
+        timer.cancel()
+        process.stdout.close()
+    return (None if expired.is_set() else process.returncode), "".join(lines), failed
+
+
 def kit_cells(names, library):
     try:
         text = Path(library).read_text()
@@ -97,7 +158,7 @@ class Runner:
 
     def simulate(self, name, template):
         deck = self.run / f"{name}.sp"
-        body = expand(DECKS / template, ROOT, self.run, self.cells)
+        body = place_cosimulators(expand(DECKS / template, ROOT, self.run, self.cells), self.run)
         title, _, rest = body.partition("\n")
         lines = [title,
                  f".include {self.header}",
@@ -106,17 +167,14 @@ class Runner:
         deck.write_text("\n".join(lines) + "\n" + rest + "\n")
 
         # Run ngspice on one thread in the run folder
-        try:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.run, capture_output=True,
-                                    text=True, timeout=RUN_LIMIT_S)
-        except FileNotFoundError:
-            raise BenchError("ngspice not found")
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{name}: ngspice ran past {RUN_LIMIT_S} s")
-        output = result.stdout + result.stderr
+        returncode, output, failed = run_ngspice(deck.name, self.run, RUN_LIMIT_S)
         (self.run / f"{name}.log").write_text(output)
-        if result.returncode != 0:
-            raise BenchError(f"{name}: ngspice exited {result.returncode}, see {name}.log")
+        if failed:
+            raise BenchError(f"{name}: the co-simulator did not load ('{failed}'), see {name}.log")
+        if returncode is None:
+            raise BenchError(f"{name}: ngspice ran past {RUN_LIMIT_S} s")
+        if returncode != 0:
+            raise BenchError(f"{name}: ngspice exited {returncode}, see {name}.log")
         for pattern in (r"^\s*error", r"no convergence", r"timestep too small", r"failed"):
             found = re.search(pattern, output, re.IGNORECASE | re.MULTILINE)
             if found:

@@ -5,9 +5,11 @@
 .model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
 
 * Icarus model of the sequencer, built by make rtl
-* ngspice lowers the case of this path, so a plain ngspice run needs a project
-* root without capital letters. A missing or unreadable .vvp only gives a
-* warning (mismatched co-simulator counts) and leaves every output low.
+* ngspice lowers the case of this path, so every runner copies the .vvp into
+* its run folder and names it there by a relative path (signoff does, and so
+* does the model bench). A .vvp that does not load gives only a warning in
+* ngspice (mismatched co-simulator counts) and leaves every output low, so
+* both treat that warning as a failed run.
 * The co-simulation runs once per ngspice process, so a deck holds one
 * transient analysis and no reset.
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]

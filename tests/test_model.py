@@ -59,6 +59,20 @@ def test_droop_lag_known_answer():
     assert np.all(lag <= 0) and np.all(np.diff(lag) < 0)
 
 
+def test_droop_lag_decays_at_the_bottom():
+    # One time constant after the ramp ends the lag is 1/e of its value at the end
+    parameters = plain(tau_s=1e-6)
+    conditions = still(first=40, count=40, droop_slope_v_s=-0.022e6, droop_start_s=-10e-6,
+                       droop_length_s=12.975e-6)
+    lag = model.droop_lag(conditions, parameters)
+    times = model.decision_times(conditions, parameters)
+    assert times[19] == pytest.approx(2.975e-6) and times[39] == pytest.approx(3.975e-6)
+    at_end = -0.0198 * (1 - math.exp(-12.975))
+    assert lag[19] == pytest.approx(at_end, rel=1e-9)
+    assert lag[39] == pytest.approx(at_end * math.exp(-1), rel=1e-9)
+    assert np.all(np.diff(lag[:20]) < 0) and np.all(np.diff(lag[19:]) > 0)
+
+
 def test_droop_lag_waits_for_the_droop():
     conditions = still(first=2, count=20, droop_slope_v_s=-0.022e6, droop_start_s=2e-6)
     assert np.all(model.droop_lag(conditions, plain(tau_s=1e-6)) == 0)

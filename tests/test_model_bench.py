@@ -119,3 +119,80 @@ def test_kit_cells_copies_named_subcircuits(tmp_path):
     assert text.startswith(".subckt cell_b") and "cell_a" not in text
     with pytest.raises(model_bench.BenchError, match="no subcircuit cell_c"):
         model_bench.kit_cells(("cell_c",), library)
+
+
+# Co-simulator placement
+
+SEQUENCER_VVP = ROOT / "build" / "rtl" / "sequencer.vvp"
+
+COSIM_DECK = """* sequencer alone through d_cosim
+.param vdd=1.8
+{sequencer}
+vclk clk_seq 0 pulse(0 1.8 0 1n 1n 24n 50n)
+vrst rst_n 0 pwl(0 0 20n 0 21n 1.8)
+ven enable 0 pwl(0 0 100n 0 101n 1.8)
+.control
+tran 1n 400n
+meas tran bias_on when v(seq_bias_en)=0.9 rise=1
+print bias_on
+.endc
+.end
+"""
+
+
+def test_place_cosimulators_copies_under_a_lower_case_name(tmp_path):
+    source = tmp_path / "Build" / "Sequencer.vvp"
+    source.parent.mkdir()
+    source.write_text("program")
+    run = tmp_path / "Run"
+    run.mkdir()
+    text = f'.model seq_rtl d_cosim simulation="ivlng" sim_args=["{source}"]\n* sim_args kept in comments\n'
+    placed = model_bench.place_cosimulators(text, run)
+    assert placed.splitlines()[0] == '.model seq_rtl d_cosim simulation="ivlng" sim_args=["./sequencer.vvp"]'
+    assert placed.splitlines()[1] == "* sim_args kept in comments"
+    assert (run / "sequencer.vvp").read_text() == "program"
+
+
+def test_place_cosimulators_refuses_a_missing_program(tmp_path):
+    text = f'.model seq_rtl d_cosim simulation="ivlng" sim_args=["{tmp_path / "none.vvp"}"]\n'
+    with pytest.raises(model_bench.BenchError, match="not found"):
+        model_bench.place_cosimulators(text, tmp_path)
+
+
+def test_cosimulator_failed_reads_the_warnings():
+    assert model_bench.cosimulator_failed("Circuit: x\nbias_on = 1.2e-07\n") is None
+    warning = "Instance: aseq   Message: Warning: mismatched XSPICE/co-simulator input counts: 3/0.\n"
+    assert "input counts" in model_bench.cosimulator_failed(warning)
+    assert "Unable to open" in model_bench.cosimulator_failed("/tmp/x/seq.vvp: Unable to open input file.\n")
+
+
+def run_cosim_deck(root, run, place):
+    # Build the deck from the project's own sequencer include, under root
+    if not SEQUENCER_VVP.is_file():
+        pytest.fail(f"{SEQUENCER_VVP} is missing; run make all first")
+    program = root / "build" / "rtl" / "sequencer.vvp"
+    program.parent.mkdir(parents=True)
+    program.write_bytes(SEQUENCER_VVP.read_bytes())
+    sequencer = (ROOT / "tb" / "sequencer.inc").read_text().replace("$ROOT", str(root))
+    text = COSIM_DECK.format(sequencer=sequencer)
+    if place:
+        text = model_bench.place_cosimulators(text, run)
+    (run / "cosim.sp").write_text(text)
+    return model_bench.run_ngspice("cosim.sp", run, 120)
+
+
+def test_cosimulator_in_a_path_with_capitals_fails_unplaced(tmp_path):
+    run = tmp_path / "Run"
+    run.mkdir()
+    returncode, output, failed = run_cosim_deck(tmp_path / "Project", run, place=False)
+    assert "mismatched XSPICE/co-simulator" in failed or "Unable to open" in failed
+    assert "bias_on =" not in output
+
+
+def test_cosimulator_in_a_path_with_capitals_loads_once_placed(tmp_path):
+    run = tmp_path / "Run"
+    run.mkdir()
+    returncode, output, failed = run_cosim_deck(tmp_path / "Project", run, place=True)
+    assert failed is None and returncode == 0
+    values = model_bench.printed(output, ("bias_on",), "cosim")
+    assert 100e-9 < values["bias_on"] < 400e-9

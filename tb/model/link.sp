@@ -9,7 +9,7 @@ ven enable vss pwl(0 0 100n 0 101n {vdd})
 .control
 set num_threads=1
 save v(rx_data) v(vccd)
-tran 1n 5.15u
+tran 1n 13.15u
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
