@@ -15,9 +15,9 @@ BAR_WIDTH = 2.0
 # resistor segments left to right, with the nets at their bottom and top ends
 # xr2 sits in the middle, so both joints (mid below, tap above) are between neighbours.
 SEGMENTS = [
-    ("xr3", "kr_res_l125", "mid", "baseline", 3.2),
-    ("xr2", "kr_res_l125", "mid", "tap", 5.4),
-    ("xr1", "kr_res_l125", "ls_out", "tap", 7.6),
+    ("xr3", "kr_res_l119", "mid", "baseline", 3.2),
+    ("xr2", "kr_res_l119", "mid", "tap", 5.4),
+    ("xr1", "kr_res_l119", "ls_out", "tap", 7.6),
 ]
 RING = (1.0, 9.4)
 BAND_BOTTOM = 3.91

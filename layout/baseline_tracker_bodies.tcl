@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] body.tcl]
 
 # resistor and capacitor
-body kr_res_l125 res_high_po_0p35 {l 125}
+body kr_res_l119 res_high_po_0p35 {l 119}
 body kr_mim_w30_l30 cap_mim_m3_1 {w 30 l 30}
 
 # switches

@@ -24,7 +24,7 @@ $(BUILD)/gds/%.gds: layout/%.py layout/common.py $(BUILD)/layout/%/.done
 
 # pictures for the datasheet, outside CI
 layout-plot: $(GDS)
-	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/core.gds doc/plots/core_layout.png
+	$(PYTHON_EXE) layout/plot.py doc/plots/layout.png $(foreach b,bias_mirror level_shifter baseline_tracker core,$(BUILD)/gds/$(b).gds)
 
 # matched nets of the extracted core, outside CI
 .PHONY: core-match

@@ -53,28 +53,38 @@ def main():
     corners = {}
     for corner in CORNERS:
         record = json.loads((args.runs / corner / "model.json").read_text())
-        nominal = model.from_record(record["parameters"])
-        spread = replace(nominal, offset_v=offset_rail * nominal.ls_gain)
+        measured = model.from_record(record["parameters"])
+        spread = replace(measured, offset_v=offset_rail * measured.ls_gain)
+        die = model.nominal(measured)  # the transistor runs' die: no offset, silent devices
         conditions = model.Conditions(levels, record["first_half"], record["count"])
-        corners[corner] = (record, nominal, spread, conditions)
+        corners[corner] = (record, die, spread, conditions)
+
+    # The counted window, the same at every corner
+    windows = {(record["first_half"], record["count"]) for record, *_ in corners.values()}
+    if len(windows) != 1:
+        raise SystemExit(f"plot_curves: the corners count different windows: {sorted(windows)}")
+    first, count = windows.pop()
+    half_us = stimulus.HALF_SYMBOL_S * 1e6
+    window = (f"half-symbols {first} to {first + count - 1} "
+              f"({first * half_us:.1f} to {(first + count) * half_us:.1f} us)")
 
     # Error rate against step at the link's droop
     rows = []
     figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=90)
-    for corner, (record, nominal, spread, conditions) in corners.items():
+    for corner, (record, die, spread, conditions) in corners.items():
         with_spread = [rate(step * 1e-3, conditions, spread) for step in STEPS_MV]
-        die = [rate(step * 1e-3, conditions, nominal) for step in STEPS_MV]
+        silent = [rate(step * 1e-3, conditions, die) for step in STEPS_MV]
         axis.semilogy(STEPS_MV, with_spread, color=COLOURS[corner], label=f"model {corner}, 3-sigma offset and noise")
-        axis.semilogy(STEPS_MV, die, color=COLOURS[corner], linestyle=":", linewidth=1,
-                      label=f"model {corner}, nominal die")
+        axis.semilogy(STEPS_MV, silent, color=COLOURS[corner], linestyle=":", linewidth=1,
+                      label=f"model {corner}, nominal die, no noise")
         points = [(run["step_mv"], max(run["errors"] / run["count"], FLOOR)) for run in record["runs"]]
         axis.plot(*zip(*points), linestyle="none", marker="o", markersize=4, color=COLOURS[corner],
                   markerfacecolor="none", label=f"transistors {corner}, extracted core")
-        rows += [("step", corner, step, 220.0, a, b) for step, a, b in zip(STEPS_MV, with_spread, die)]
+        rows += [("step", corner, step, 220.0, a, b) for step, a, b in zip(STEPS_MV, with_spread, silent)]
     axis.set_ylim(FLOOR / 2, 2)
     axis.set_xlabel("rail step (mV)")
     axis.set_ylabel("half-symbol error rate")
-    axis.set_title(f"error rate against step, 0.22 V droop\n{args.label}", fontsize=8)
+    axis.set_title(f"error rate against step, 0.22 V droop, {window}\n{args.label}", fontsize=8)
     axis.text(21, FLOOR, "points at the floor had no error", fontsize=6, va="bottom")
     axis.legend(fontsize=5.5, loc="upper right")
     axis.grid(True, which="major", linewidth=0.3)
@@ -83,7 +93,7 @@ def main():
 
     # Error rate against droop depth over the same 10 us
     figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=90)
-    for corner, (record, nominal, spread, conditions) in corners.items():
+    for corner, (record, die, spread, conditions) in corners.items():
         for step, style in zip(DROOP_STEPS_MV, ("--", "-")):
             curve = []
             for depth in DROOPS_V:
@@ -102,7 +112,7 @@ def main():
     axis.set_ylim(FLOOR / 2, 2)
     axis.set_xlabel("droop over 10 us (V)")
     axis.set_ylabel("half-symbol error rate")
-    axis.set_title(f"error rate against droop, 3-sigma offset and noise\n{args.label}", fontsize=8)
+    axis.set_title(f"error rate against droop, 3-sigma offset and noise, {window}\n{args.label}", fontsize=8)
     axis.legend(fontsize=5.5, loc="lower right")
     axis.grid(True, which="major", linewidth=0.3)
     figure.tight_layout()

@@ -2,9 +2,9 @@ Planted fault: a short tracker segment
 ======================================
 
 The planted fault (tests/faults/tracker_short_segment.patch) draws the middle
-segment of the baseline tracker's resistor 12.5 um long where it should be
-125 um, a slip of one digit in the layout's body list. The patch adds a
-12.5 um body to layout/baseline_tracker_bodies.tcl and gives it to xr2 in
+segment of the baseline tracker's resistor 11.9 um long where it should be
+119 um, a slip of one digit in the layout's body list. The patch adds an
+11.9 um body to layout/baseline_tracker_bodies.tcl and gives it to xr2 in
 layout/baseline_tracker.py. The layout script aligns the segments at their
 bottom ends and runs each top terminal to its track, so the short segment is
 still wired between mid and tap, and the layout stays clean in DRC. The
@@ -21,32 +21,33 @@ ff_hot:
      - tau_us, clean (us)
      - tau_us, with the fault (us)
    * - tt
-     - 0.754
-     - 0.536
+     - 0.719
+     - 0.511
    * - ss_cold
-     - 0.895
-     - 0.636
+     - 0.853
+     - 0.606
    * - ff_hot
-     - 0.616
-     - 0.439
+     - 0.587
+     - 0.418
 
 Both columns come from ``signoff run signoff/baseline_tracker.toml -j 2`` on
-the extracted tracker (uncommitted tree on top of e931f4a), the clean one from
-its spec check and the faulty one from its faults check.
+the extracted tracker (uncommitted tree on top of dcebaef, with 119 um
+segments), the clean one from its spec check and the faulty one from its
+faults check.
 
 LVS refuses the faulty layout as well. Series resistors are merged before
-the match, and the merged xr2 and xr3 read 137.5 um against the schematic's
-250 um (``signoff run signoff/baseline_tracker.toml --only lvs`` on the
-patched layout, same tree). The [[fault]] entry still aims at row tau_us,
+the match, and the merged xr2 and xr3 read 130.9 um against the schematic's
+238 um (``signoff run signoff/baseline_tracker.toml --only lvs`` on a copy of
+the same tree with the patch applied). The [[fault]] entry still aims at row tau_us,
 because the faults check runs only the named row.
 
 The time constant is a parameter of the error model, so the fault moves the
 model's figures too. The runs below are the model bench at tt on the
 extracted core, with the earlier schematic form of the fault (xr2 at 12.5 um
-in spice/baseline_tracker.spice). The clean one is from ``make curves`` at
+of 125 um in spice/baseline_tracker.spice). The clean one is from ``make curves`` at
 commit 4281e22 and the faulty one from a patched copy of commit 1e252fd with
-the model bench of 4281e22. The model bench has not been run on the drawn
-tracker.
+the model bench of 4281e22. The model bench has not been run with the fault
+in the drawn tracker.
 
 .. list-table::
    :header-rows: 1

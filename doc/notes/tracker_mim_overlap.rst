@@ -1,7 +1,7 @@
 Tracker capacitor plate overlap in the extraction
 =================================================
 
-The extracted baseline tracker carries 98.9 fF of wiring capacitance from
+The extracted baseline tracker carries 98.6 fF of wiring capacitance from
 baseline to vss, and its time constant reads about 5% above the schematic's
 at every corner. Most of that capacitance is not wiring. Magic's sky130A tech
 file counts metal4 over metal3 at 84 aF/um2 wherever the two overlap, and
@@ -22,18 +22,21 @@ top plate.
      - tau_us, schematic (us)
      - tau_us, extracted (us)
    * - tt
-     - 0.716
-     - 0.754
+     - 0.683
+     - 0.719
    * - ss_cold
-     - 0.854
-     - 0.895
+     - 0.815
+     - 0.853
    * - ff_hot
-     - 0.581
-     - 0.616
+     - 0.554
+     - 0.587
 
 The schematic column is from ``signoff sim signoff/baseline_tracker.toml
 tracker --corner CORNER --schematic`` and the extracted one from ``signoff run
 signoff/baseline_tracker.toml -j 2``, both on the uncommitted tree on top of
-e931f4a. The sign-off simulates the extraction as it is, so the rows are
-judged with the extra 79 fF. That errs towards a longer time constant, and
-ss_cold keeps 10% of margin below the 1 us ceiling.
+dcebaef, with 119 um segments. The sign-off simulates the extraction as it
+is, so the rows are judged with the extra 79 fF. That errs towards a longer
+time constant, and ss_cold keeps 15% of margin below the 1 us ceiling. The
+segments were shortened from 125 um to 119 um for it, because the longer
+time constant took the ff, 85 C, high-passives crossing past 1 us (see the
+note on the tracker at the crossings).

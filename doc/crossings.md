@@ -100,8 +100,9 @@ The power-down stretch goal (30 nA) binds at tt alone, so its misses at the ff
 crossings gate nothing. The sequencer's leakage row is not measured here, as in
 the sign-off, because it needs the synthesised sequencer.
 
-The analog power-down current is highest at ff, 85 C and 1.9 V, which is the
-locked ff_hot corner with high passives, and keeps 13% of margin there. Most of
+The analog power-down current is highest at ff, 85 C and 1.9 V, the process,
+temperature and rail of the locked ff_hot corner (which runs low passives), and
+of the ff_hot_passives_high_1v9 crossing, and keeps 13% of margin there. Most of
 it is the leakage of the restorer's output mirrors, whose gates and drains are
 clamped to opposite rails in power-down.
 

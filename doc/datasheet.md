@@ -20,8 +20,9 @@ restorer drawn as one core, simulated from its extracted netlist with the other
 blocks as schematics), the schematic, the model, or the RTL. Unless a row says
 otherwise, bench figures come from `signoff sim` of each bench at commit
 ab72fee, and model and minimum-step figures from `make curves` at commit
-4281e22. The three columns are the corners ss_cold (ss, 1.7 V, -40 C, low
-passives), tt (1.8 V, 27 C) and ff_hot (ff, 1.9 V, 85 C, high passives).
+4281e22. The three columns are the corners ss_cold (ss, 1.7 V, -40 C, high res
+and cap), tt (1.8 V, 27 C, typical res and cap) and ff_hot (ff, 1.9 V, 85 C,
+low res and cap), as they were run.
 
 ## Pins
 
