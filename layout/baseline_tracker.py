@@ -4,7 +4,7 @@ import argparse
 
 import gdstk
 
-from common import DIFF_TAP, LI, LICON, M1, M2, M3, M4, MCON, NSDM, NWELL, PSDM, VIA1, VIA2, VIA3, Layout, read_bodies, snap, write
+from common import DIFF_TAP, LI, LICON, M1, M2, M3, M4, MCON, NSDM, NWELL, PSDM, VIA1, VIA2, VIA3, Layout, read_bodies, snap, terminals, write
 
 TRACK_WIDTH = 0.3
 STUB_WIDTH = 0.29
@@ -59,16 +59,6 @@ VDD_BAR = 49.0
 EDGE_RIGHT = 52.0
 
 
-def pads(body):
-    """Name the metal1 pads of a generated body by where they sit."""
-    boxes = [p.bounding_box() for p in body.polygons if (p.layer, p.datatype) == M1]
-    boxes.sort(key=lambda b: (b[0][1] + b[1][1], b[0][0]))
-    if len(boxes) == 2:
-        return {"b": boxes[0], "t": boxes[1]}
-    sides = sorted(boxes[:2], key=lambda b: b[0][0])
-    return {"l": sides[0], "r": sides[1], "g": boxes[2]}
-
-
 def tap(draw, kind, x0, y0, x1, y1, metal=True):
     """Substrate or well tie in local interconnect, strapped in metal1 along its length."""
     draw.rect(DIFF_TAP, x0, y0, x1, y1)
@@ -115,9 +105,9 @@ def main():
         (_, by0), (_, by1) = body.bounding_box()
         origin = (x, snap(BAND_BOTTOM - by0))
         top.add(gdstk.Reference(body, origin))
-        terminals = pads(body)
-        ends["bottom"].append((bottom_net, x, origin[1] + terminals["b"][0][1]))
-        ends["top"].append((top_net, x, origin[1] + terminals["t"][1][1]))
+        pins = terminals(body)
+        ends["bottom"].append((bottom_net, x, origin[1] + pins["b"][0][1]))
+        ends["top"].append((top_net, x, origin[1] + pins["t"][1][1]))
     longest = max(by1 - by0 for (_, by0), (_, by1) in (bodies[s[1]].bounding_box() for s in SEGMENTS))
     band_top = snap(BAND_BOTTOM + longest)
     print(f"baseline_tracker: placed {len(SEGMENTS)} resistor segments, band {band_top - BAND_BOTTOM:.2f} um")
@@ -155,18 +145,18 @@ def main():
         spans = {}
         for _, body_name, gate, left_net, right_net, x in CLUSTER:
             body = bodies[body_name]
-            terminals = pads(body)
-            pad_edge = terminals["l"][0][1]
+            pins = terminals(body)
+            pad_edge = pins["l"][0][1]
             origin = (x, snap(base + side * (PAD_DEPTH + pad_edge)))
             top.add(gdstk.Reference(body, origin, x_reflection=(side == 1)))
             for pin, net in (("l", left_net), ("r", right_net)):
-                (px0, _), (px1, _) = terminals[pin]
+                (px0, _), (px1, _) = pins[pin]
                 px = snap(x + (px0 + px1) / 2)
                 depth = DRAIN_TRACKS[net]
                 hrect(M1, px - STUB_WIDTH / 2, px + STUB_WIDTH / 2, PAD_DEPTH - 0.2, depth + 0.165)
                 draw.via1(px, y_at(depth))
                 spans.setdefault(("drain", net), []).append(px)
-            (gx0, gy0), (gx1, gy1) = terminals["g"]
+            (gx0, gy0), (gx1, gy1) = pins["g"]
             gx = snap(x + (gx0 + gx1) / 2)
             gate_depth = PAD_DEPTH + pad_edge - (gy0 + gy1) / 2
             depth = GATE_TRACKS[gate]

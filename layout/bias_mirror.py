@@ -4,7 +4,7 @@ import argparse
 
 import gdstk
 
-from common import DIFF_TAP, LI, LICON, M1, M2, M3, M4, MCON, NSDM, NWELL, PSDM, VIA1, VIA3, Layout, read_bodies, snap, write
+from common import DIFF_TAP, LI, LICON, M1, M2, M3, M4, MCON, NSDM, NWELL, PSDM, VIA1, VIA3, Layout, read_bodies, snap, terminals, write
 
 TRACK_WIDTH = 0.3
 TRACK_PITCH = 0.6
@@ -48,14 +48,6 @@ CAP_GAP = 1.5
 VBN_COLUMN_X = -0.5
 CAP_LEFT = VBN_COLUMN_X + 1.8
 STRAP_HALF = 2.0
-
-
-def terminals(body):
-    """Name the metal1 pads of a generated body by where they sit."""
-    pads = [p.bounding_box() for p in body.polygons if (p.layer, p.datatype) == M1]
-    pads.sort(key=lambda b: (b[0][1] + b[1][1], b[0][0]))
-    sides = sorted(pads[:2], key=lambda b: b[0][0])
-    return {"l": sides[0], "r": sides[1], "g": pads[2]}
 
 
 def shifted(box, dx, dy):

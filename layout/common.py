@@ -62,6 +62,17 @@ class Layout:
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
 
 
+def terminals(body):
+    """Name the metal1 pads of a generated body by where they sit: b and t for a
+    resistor, source and drain sides l and r and gate g for a transistor."""
+    pads = [p.bounding_box() for p in body.polygons if (p.layer, p.datatype) == M1]
+    pads.sort(key=lambda b: (b[0][1] + b[1][1], b[0][0]))
+    if len(pads) == 2:
+        return {"b": pads[0], "t": pads[1]}
+    sides = sorted(pads[:2], key=lambda b: b[0][0])
+    return {"l": sides[0], "r": sides[1], "g": pads[2]}
+
+
 def read_bodies(folder, library_name):
     """Read every generated device body in a folder into a new library."""
     library = gdstk.Library(library_name)

@@ -5,7 +5,7 @@ import math
 
 import gdstk
 
-from common import DIFF_TAP, LI, LICON, M1, M2, M3, MCON, NSDM, NWELL, PSDM, VIA1, VIA2, Layout, read_bodies, snap, write
+from common import DIFF_TAP, LI, LICON, M1, M2, M3, MCON, NSDM, NWELL, PSDM, VIA1, VIA2, Layout, read_bodies, snap, terminals, write
 
 TRACK_WIDTH = 0.3
 TRACK_PITCH = 0.6
@@ -169,16 +169,6 @@ def transform(box, origin, flipped, mirrored):
     xs = sorted((origin[0] + sx * x0, origin[0] + sx * x1))
     ys = sorted((origin[1] + sy * y0, origin[1] + sy * y1))
     return xs[0], ys[0], xs[1], ys[1]
-
-
-def terminals(body):
-    """Name the metal1 pads of a generated body by where they sit."""
-    pads = [p.bounding_box() for p in body.polygons if (p.layer, p.datatype) == M1]
-    pads.sort(key=lambda b: (b[0][1] + b[1][1], b[0][0]))
-    if len(pads) == 2:
-        return {"b": pads[0], "t": pads[1]}
-    sides = sorted(pads[:2], key=lambda b: b[0][0])
-    return {"l": sides[0], "r": sides[1], "g": pads[2]}
 
 
 def reference(body, origin, flipped, mirrored):

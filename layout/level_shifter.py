@@ -5,7 +5,7 @@ import math
 
 import gdstk
 
-from common import DIFF_TAP, LI, LICON, M1, M2, M3, MCON, NSDM, NWELL, PSDM, VIA1, VIA2, Layout, read_bodies, snap, write
+from common import DIFF_TAP, LI, LICON, M1, M2, M3, MCON, NSDM, NWELL, PSDM, VIA1, VIA2, Layout, read_bodies, snap, terminals, write
 
 TRACK_WIDTH = 0.3
 STUB_WIDTH = 0.29
@@ -38,21 +38,13 @@ LINE_GAP = 0.45
 NTAP_GAP = 0.45
 
 
-def pads(body):
-    """Name the metal1 pads of a generated body: source/drain sides l and r, gate g."""
-    boxes = [p.bounding_box() for p in body.polygons if (p.layer, p.datatype) == M1]
-    boxes.sort(key=lambda b: (b[0][1] + b[1][1], b[0][0]))
-    sides = sorted(boxes[:2], key=lambda b: b[0][0])
-    return {"l": sides[0], "r": sides[1], "g": boxes[2]}
-
-
 def place(top, body, x, y, mirrored):
     """Place a body turned gate side down, and give its pads in the cell's frame."""
     rotation = math.pi if mirrored else 0
     top.add(gdstk.Reference(body, (snap(x), snap(y)), rotation=rotation, x_reflection=not mirrored))
     sx = -1 if mirrored else 1
     placed = {}
-    for pin, ((x0, y0), (x1, y1)) in pads(body).items():
+    for pin, ((x0, y0), (x1, y1)) in terminals(body).items():
         xs = sorted((x + sx * x0, x + sx * x1))
         ys = sorted((y - y0, y - y1))
         placed[pin] = (xs[0], ys[0], xs[1], ys[1])
@@ -122,7 +114,7 @@ def main():
     print(f"level_shifter: placed {len(SINKS)} sink units")
 
     # place the load fingers, gates down to ls_out
-    gate_bottom = pads(load)["g"][1][1]
+    gate_bottom = terminals(load)["g"][1][1]
     load_origin = line_y + LINE_GAP + gate_bottom
     load_xs = centres(bodies, ["kr_plvt_w5_l0p5"] * len(LOAD_FINGERS))
     load_pads = [place(top, load, x, load_origin, mirrored) for x, (_, mirrored) in zip(load_xs, LOAD_FINGERS)]
