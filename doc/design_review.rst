@@ -250,3 +250,114 @@ points. Each was run again on the schematic before and after its fix.
      - The link bench also prints the logic pin's current (vccd_ua) and the
        bench reference's (reference_ua), and the README says so.
      - The link bench.
+
+Review of the drawn core, the model and the logic
+-------------------------------------------------
+
+With the specification built, a designer read the netlists and the link's
+inner waveforms on the extracted core, a second reader the layout and its
+extraction, and a third traced the documents' figures to their runs. They
+found four faults that no row showed (E1 to E4) and three lesser points (L5 to
+L7). The drawing of the level shifter, the baseline tracker and the bias
+mirror came in the same round, so every macro bench now runs the four
+analog blocks from their extractions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - ngspice lowers the case of the d_cosim .vvp path. In a clone under a
+       folder with a capital letter, the model bench ran its own link deck
+       with no sequencer (31 errors in 62 half-symbols at 150 mV, "bisection
+       has no bracket"), and the sign-off ended SIGNOFF FAIL. A co-simulator
+       that did not load only gave a warning.
+     - serious
+     - The model bench copies each .vvp into its run folder under a
+       lower-case name and points d_cosim at it, as the sign-off does for its
+       own decks. It reads ngspice's output as it runs and fails the run, and
+       stops ngspice, at the first mismatched co-simulator warning.
+     - ``tests/test_model_bench.py``: test_place_cosimulators_* and
+       test_cosimulator_failed_reads_the_warnings, and two runs of ngspice on
+       a deck in a folder with capitals, which fails with the .vvp left in
+       place and loads it once placed. ``.ci/run`` from a clone whose path
+       holds capitals.
+   * - E2
+     - The model bench counted half-symbols 40 to 101 (2.0 to 5.1 us) of a
+       droop ramp that runs from 2 to 12 us, so the smallest-step figure,
+       model_agreement_pct and the "0.22 V droop" curves stopped 68 mV into
+       the droop.
+     - serious
+     - The bench counts half-symbols 40 to 261 (2.0 to 13.1 us): the whole
+       ramp and 1.1 us of its bottom, at every corner it runs. The model's
+       droop lag now stops growing at the end of the 10 us ramp and decays
+       with the tracker's time constant.
+     - Rows model_agreement_pct and sensitivity_stretch on the model bench,
+       whose window the README, the datasheet and the plots' titles state.
+       ``tests/test_model_bench.py``: test_window_reaches_the_droop_bottom,
+       and ``tests/test_model.py``: test_droop_lag_decays_at_the_bottom.
+   * - E3
+     - The datasheet gave ss_cold low and ff_hot high res and cap, the
+       reverse of what ran, and its dotted "nominal die" curves kept the
+       .noise term, while the circles they stood beside are silent dies.
+     - moderate
+     - The datasheet states the corners as they ran (ss_cold high res and
+       cap, ff_hot low). The dotted curves are the model's nominal die with
+       no offset and no noise (``kea_rail.model.nominal``), and are labelled
+       so.
+     - ``make curves``, whose run the datasheet names.
+   * - E4
+     - The core was matched in its gates only: outn's drain stubs were
+       longer and crossed tail_e and outp (outp 14.03 fF, outn 14.87 fF;
+       tail_e coupling 4.67 against 3.15 fF), the load row had no end
+       dummies and metal3 crossed both outn segments and neither outp one,
+       the clock ran beside b only (0.451 against 0.615 fF), there was no
+       ring, and each tie strip was tied at one end.
+     - moderate
+     - Symmetric drain, source and clock tracks, a dummy segment at each end
+       of the load row and no metal over any segment, a ptap ring round the
+       pair and its loads, and tie strips strapped and tied about every
+       2 um. outp and outn now read 19.21 and 19.48 fF (1.41%), their
+       couplings to tail_e 1.99 and 2.15 fF (7.5%), and the clock's to a and
+       b 0.273 and 0.251 fF (8.1%). The core's design note gives the figures
+       before and after.
+     - ``make core-match`` (tools/net_caps.py on the core's extraction, with
+       ``tests/test_net_caps.py``), and the core configuration's rows and
+       LVS in ``signoff run``.
+   * - L5
+     - At ss_cold the instantaneous rail falls to 1.35 V at the droop bottom
+       with the supply network's ringing, and the extractor tail to 0.14 V,
+       while row tail_margin_mv is a DC figure at 1.48 V.
+     - minor
+     - Not mended, and stated in the datasheet's operating conditions. The
+       link bench runs through that ringing at every corner with its
+       transistors, and the dips last a few nanoseconds at each step.
+     - Rows errors and delay_ns at ss_cold, through the droop bottom.
+   * - L6
+     - With a near-zero input the restorer resolves only after the clock
+       falls, 6 to 9 ns into the hold phase. On a still rail it then
+       toggles every clock period once the core's clock track couples to a
+       and b alike (E4), and its kick on vbn reaches ls_out through the
+       level shifter's sinks: row ls_disturb_mv read 1.535 mV at tt and
+       1.664 mV at ff_hot.
+     - moderate
+     - A 0.8 pF MiM capacitor from vbn to vss in the bias mirror holds the
+       bias line. The disturb bench reads 0.609 mV at tt and 0.688 mV at
+       ff_hot (the note on the restorer's kickback). The late resolution
+       itself is not mended: with data on the rail the input is far outside
+       the gap and the restorer decides early in the clock-high phase.
+     - Row ls_disturb_mv on the disturb bench, at every corner.
+   * - L7
+     - Entering power-down from active, the tracker's capacitor recharges
+       towards ls_out for about 2 us (631 nA falling to 208 nA at ff_hot),
+       which the power-down bench, starting in power-down, does not see.
+     - minor
+     - Not mended, and stated in the datasheet: the power-down figure holds
+       from about 2 us after enable falls.
+     - Not covered by a row. The figures are the review's; no bench of the
+       project enters power-down from active, and none was run for it.

@@ -196,3 +196,21 @@ def test_cosimulator_in_a_path_with_capitals_loads_once_placed(tmp_path):
     assert failed is None and returncode == 0
     values = model_bench.printed(output, ("bias_on",), "cosim")
     assert 100e-9 < values["bias_on"] < 400e-9
+
+
+def test_window_reaches_the_droop_bottom():
+    # The counted half-symbols run past the end of the link deck's droop ramp,
+    # and the deck simulates past the last of them.
+    deck = (ROOT / "tb" / "model" / "link.sp").read_text().splitlines()
+    ramp = [line for line in deck if line.startswith("vdroop ")]
+    tran = [line for line in deck if line.startswith("tran ")]
+    assert len(ramp) == 1 and len(tran) == 1
+    points = ramp[0].split("pwl(", 1)[1].rstrip(")").split()
+    ramp_end_s = float(points[-2].rstrip("u")) * 1e-6
+    stop_s = float(tran[0].split()[2].rstrip("u")) * 1e-6
+    half = model_bench.stimulus.HALF_SYMBOL_S
+    first_s = model_bench.PATTERN_FIRST_HALF * half
+    last_s = (model_bench.PATTERN_FIRST_HALF + model_bench.PATTERN_COUNT) * half
+    assert first_s <= 2e-6
+    assert last_s >= ramp_end_s + 1e-6
+    assert stop_s > last_s
