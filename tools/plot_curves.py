@@ -79,7 +79,7 @@ def main():
                       label=f"model {corner}, nominal die, no noise")
         points = [(run["step_mv"], max(run["errors"] / run["count"], FLOOR)) for run in record["runs"]]
         axis.plot(*zip(*points), linestyle="none", marker="o", markersize=4, color=COLOURS[corner],
-                  markerfacecolor="none", label=f"transistors {corner}, extracted core")
+                  markerfacecolor="none", label=f"transistors {corner}, extracted blocks")
         rows += [("step", corner, step, 220.0, a, b) for step, a, b in zip(STEPS_MV, with_spread, silent)]
     axis.set_ylim(FLOOR / 2, 2)
     axis.set_xlabel("rail step (mV)")
