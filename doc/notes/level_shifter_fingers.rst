@@ -42,8 +42,10 @@ signoff/level_shifter.toml -j 2``, extracted, same tree). The schematic reads
 ``--schematic`` at each corner). The VSG stays below the schematic's at
 every one of these points (0.720 V against 0.725 V at the bottom of the
 droop), so ls_out sits higher and the core's tail keeps at least the
-schematic's headroom. The headroom bench itself has not been run on the
-extracted level shifter.
+schematic's headroom. The headroom bench, run later on the extracted level
+shifter, tracker and bias mirror with its own extractor schematic, reads a
+VSG of 0.720 V and a tail margin of 99.1 mV at ss_cold on 1.48 V (``.ci/run``
+in a fresh clone at commit 034e42b).
 
 The first drawing with 5 um fingers kept the tie strips at the heights set for
 2.5 um fingers. The well strip then crossed the fingers' drain columns in

@@ -5,8 +5,9 @@ Once every analog block ran from its extraction, the disturb bench read
 1.535 mV at tt and 1.664 mV at ff_hot for ls_out less baseline, against
 0.148 mV and 0.169 mV at commit ab72fee and a limit of 2 mV (row
 ls_disturb_mv). ss_cold read 0.093 mV. The runs are ``signoff sim
-signoff/kea_rail.toml disturb --corner CORNER`` on the uncommitted tree on
-top of dcebaef.
+signoff/kea_rail.toml disturb --corner CORNER``, at commit 1052201 for tt and
+ss_cold, and for ff_hot on the tree just before it, whose tracker segments
+were 125 um long rather than 119 um.
 
 The inner waveforms of the ff_hot run (ls_out, baseline, vbn, the clock, rx,
 the extractor outputs and the restorer's load nodes a and b, saved from a
@@ -25,7 +26,9 @@ longer pushes a balanced restorer the same way at every edge.
 
 Fix: a 0.8 pF MiM capacitor (20 by 20 um) from vbn to vss in the bias mirror,
 drawn above its upper channel. The same benches then read 0.609 mV at tt,
-0.688 mV at ff_hot and 0.081 mV at ss_cold. The 5 uA reference now charges
+0.688 mV at ff_hot and 0.081 mV at ss_cold (``signoff sim`` on the tree of
+commit 6b6f23a, and the same in ``.ci/run`` in a fresh clone at commit
+034e42b). The 5 uA reference now charges
 vbn to within 0.5 mV of its final 0.713 V in 200 ns at ss_cold, inside the
 four-cycle bias phase, the wake bench still reads 1.5715 us with no error
 after ready at ss_cold, and the power-down bench still reads 174.5 nA at

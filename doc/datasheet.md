@@ -15,12 +15,18 @@ is narrow while the clock is high and a half-symbol is decided, and wide while
 the clock is low and the output is held. A wake-up sequencer brings the chain
 up in a fixed 28 clock cycles.
 
-Every figure below names its source: the extracted layout (the extractor and
-restorer drawn as one core, simulated from its extracted netlist with the other
-blocks as schematics), the schematic, the model, or the RTL. Unless a row says
-otherwise, bench figures come from `signoff sim` of each bench at commit
-ab72fee, and model and minimum-step figures from `make curves` at commit
-4281e22. The three columns are the corners ss_cold (ss, 1.7 V, -40 C, high res
+Every figure below names its source: the extracted layout, the schematic, the
+model, or the RTL. All four analog blocks are drawn (the bias mirror, the level
+shifter, the baseline tracker, and the extractor and restorer as one core).
+"Extracted" means that the bench runs all four from their extracted netlists;
+"extracted, schematic core" that it runs the extracted bias mirror, level
+shifter and tracker with its own extractor and restorer schematics. The kit's
+logic cells are their SPICE netlists, and the nets between the blocks carry
+estimated wire loads until the macro is assembled. Unless a row says
+otherwise, bench figures come from the sign-off in `.ci/run` in a fresh clone
+at commit 034e42b, and the model and minimum-step figures at ss_cold and
+ff_hot from `make curves` at commit 6b6f23a, which has the same circuits and
+layout (tt is in both and the same). The three columns are the corners ss_cold (ss, 1.7 V, -40 C, high res
 and cap), tt (1.8 V, 27 C, typical res and cap) and ff_hot (ff, 1.9 V, 85 C,
 low res and cap), as they were run.
 
@@ -70,38 +76,48 @@ for every device on the core rail.
 | Parameter | ss_cold | tt | ff_hot | Unit | Source |
 |---|---|---|---|---|---|
 | Half-symbol errors, 127-bit PRBS7, 150 mV steps, droop and ripple | 0 | 0 | 0 | | extracted, link |
-| Rail edge to rx_data delay, worst edge | 13.85 | 11.55 | 10.20 | ns | extracted, link |
+| Rail edge to rx_data delay, worst edge | 14.29 | 11.99 | 10.54 | ns | extracted, link |
 | Enable to first valid bit, droop from enable | 1.572 | 1.572 | 1.572 | us | extracted, wake |
 | Enable to first valid bit, rail already at 1.48 V | 1.572 | | | us | extracted, wake_drooped |
 | Enable to ready | 1.40 | 1.40 | 1.40 | us | RTL, 28 cycles |
-| Smallest decodable step, nominal die, 31-bit pattern with the link's droop | 56.25 | 52.73 | 48.05 | mV | extracted, model bench |
-| The same from the model | 62.32 | 57.34 | 51.76 | mV | model, model bench |
-| Model against transistors | 10.79 | 8.74 | 7.74 | % | model bench |
-| Threshold offset at the rail, three sigma of 30 samples | | 7.61 | | mV | extracted, offset |
-| Active current, vdd pin, averaged over the PRBS | 41.8 | 46.5 | 50.5 | uA | extracted, link |
-| Active current, vccd pin | 1.34 | 1.51 | 1.71 | uA | extracted, link |
+| Smallest decodable step, nominal die, half-symbols 40 to 261 (2.0 to 13.1 us, the whole 0.22 V droop and 1.1 us of its bottom) | 64.45 | 57.42 | 50.39 | mV | extracted, model bench |
+| The same from the model | 65.58 | 58.59 | 52.60 | mV | model, model bench |
+| Model against transistors | 1.75 | 2.03 | 4.38 | % | model bench |
+| Threshold offset at the rail, three sigma of 30 samples | | 7.21 | | mV | bias mirror, level shifter and core extracted, offset |
+| Active current, vdd pin, averaged over the PRBS | 41.8 | 46.6 | 50.6 | uA | extracted, link |
+| Active current, vccd pin | 1.28 | 1.44 | 1.64 | uA | extracted, link |
 | Power-down current, vdd pin, reference gated | 0.06 | 1.11 | 174.5 | nA | extracted, powerdown |
 | Power-down current, vccd pin, clock running | 4.89 | 2.64 | 0.79 | nA | extracted, powerdown |
 | Sequencer leakage, clock stopped | 0.43 | 0.52 | 3.98 | nA | synthesised cells, powerdown |
-| Baseline tracker time constant | 0.856 | 0.717 | 0.582 | us | extracted, tracker |
-| Clock disturbance of ls_out less baseline, peak to peak | 0.112 | 0.148 | 0.169 | mV | extracted, disturb |
-| Input-referred noise at the extractor input, rms | 248 | 296 | 333 | uV | extracted, model bench (.noise) |
-| ls_out as a share of the rail | 0.570 | 0.700 | 0.806 | | schematic, level_shifter |
-| Level shifter gain at 20 MHz | 0.953 | 0.947 | 0.942 | | schematic, level_shifter |
-| Extractor differential gain at 100 kHz | 5.68 | 5.15 | 4.55 | | schematic, extractor |
-| Extractor output pole | 169 | 184 | 207 | MHz | schematic, extractor |
-| Restorer gap at its input, clock high | 1.98 | 1.68 | 1.58 | mV | schematic, restorer |
-| Restorer gap at its input, clock low | 87.6 | 98.4 | 81.2 | mV | schematic, restorer |
-| Core gap at the extractor input, clock high | 0.83 | 0.68 | 0.65 | mV | extracted, core_gap |
-| Core gap at the extractor input, clock low | 15.9 | 19.4 | 18.0 | mV | extracted, core_gap |
-| Extractor input step to core output | 9.68 | 8.48 | 7.43 | ns | extracted, core |
+| Baseline tracker time constant | 0.856 | 0.722 | 0.590 | us | extracted, tracker |
+| Clock disturbance of ls_out less baseline, peak to peak | 0.081 | 0.609 | 0.688 | mV | extracted, disturb |
+| Input-referred noise at the extractor input, rms | 208 | 251 | 283 | uV | extracted, model bench (.noise) |
+| ls_out as a share of the rail | 0.573 | 0.704 | 0.811 | | extracted, schematic core, level_shifter |
+| Level shifter gain at 20 MHz | 0.954 | 0.947 | 0.941 | | extracted, schematic core, level_shifter |
+| Extractor differential gain at 100 kHz | 5.69 | 5.16 | 4.56 | | extracted, schematic core, extractor |
+| Extractor output pole | 169 | 173 | 207 | MHz | extracted, schematic core, extractor |
+| Restorer gap at its input, clock high | 1.98 | 1.68 | 1.58 | mV | extracted, schematic core, restorer |
+| Restorer gap at its input, clock low | 87.6 | 98.4 | 81.2 | mV | extracted, schematic core, restorer |
+| Bias line in power-down | 0.0004 | 0.0073 | 0.46 | mV | extracted, bias_mirror |
+| Bias line when biased | 713 | 662 | 618 | mV | extracted, bias_mirror |
+| Core gap at the extractor input, clock high | 0.86 | 0.71 | 0.67 | mV | core extracted, core_gap |
+| Core gap at the extractor input, clock low | 16.1 | 19.5 | 18.1 | mV | core extracted, core_gap |
+| Extractor input step to core output | 10.44 | 9.11 | 7.94 | ns | core extracted, core |
 
-At the bottom of the droop, on a 1.48 V rail at ss_cold, ls_out sits at 0.510
-of the rail, the level shifter gain is 0.949, the extractor gain 5.17, the
-restorer's gaps 3.08 mV and 85.2 mV, the core's gaps 1.25 mV and 16.9 mV and
-its delay 10.6 ns. The extractor's tail keeps 94.8 mV above its saturation
-voltage there (headroom bench, schematic), with 17.9 uA in the tail and a
-level shifter load VSG of 0.725 V.
+The core rows come from the core's own configuration, which runs the
+extracted core alone, in the same CI run.
+
+At the bottom of the droop, on a 1.48 V rail at ss_cold, ls_out sits at 0.513
+of the rail, the level shifter gain is 0.950, the restorer's gaps 3.08 mV and
+85.2 mV, and the core's gaps 1.29 mV and 17.1 mV (CI run above). The
+extractor's tail keeps 99.1 mV above its saturation voltage there (headroom
+bench, extracted, schematic core), with 17.9 uA in the tail and a level
+shifter load VSG of 0.720 V. The extractor's gain there was 5.17 in an
+earlier run (schematic extractor, schematic blocks, commit 55a9764). The supply network's ringing
+takes the instantaneous rail to 1.35 V at ss_cold at the droop bottom, for a
+few nanoseconds at each step, and the extractor's tail to 0.14 V with it
+(figures of the design review, read from the link's inner waveforms, not a
+row); the link bench runs through it at every corner.
 
 The active current is that of the vdd pin. The bench's own 5 uA reference,
 a pfet mirror from the rail, draws another 10.0 to 10.6 uA, which belongs to
@@ -113,7 +129,7 @@ junctions, and a run with gmin of 1e-15 S gave 0.17 nA and 0.10 nA there.
 The noise is an estimate. ngspice has no periodic noise analysis, so the figure
 is the .noise output of the restorer's load nodes with the clock held high,
 integrated from 10 kHz to 10 GHz and referred to the extractor input by the
-decide path's gain. The poly resistors give 21% of its rms value.
+decide path's gain. The poly resistors give 24% of its rms value.
 
 ## Wake-up
 
@@ -134,12 +150,20 @@ the sequencer is stopped while enable is low.
 
 rx_data is valid from the first bit after ready, 1.572 us after enable at every
 corner with data running and the droop starting at enable (wake bench,
-extracted). The counts are parameters of rtl/sequencer.sv. The sequencer's
+extracted). The 5 uA reference charges the bias line and its 0.8 pF
+decoupling capacitor in the bias phase: at ss_cold vbn is within 0.5 mV of its
+final 0.713 V 200 ns after bias_en rises (inner waveform of a copy of the
+wake bench's ss_cold deck, on the same circuits).
+
+Entering power-down from active, the tracker's capacitor recharges towards
+ls_out for about 2 us, with up to 631 nA falling to 208 nA at ff_hot
+(figures of the design review; no bench of the project enters power-down from
+active). The power-down figures hold from about 2 us after enable falls. The counts are parameters of rtl/sequencer.sv. The sequencer's
 self-checking testbench (720,984 checks, none failed) and its reset test (225
 checks, no unknown output) pass in Icarus, and it goes through the PDK's stock
 OpenROAD flow on sky130hd with 1.004 ns of slack at the slow corner and
 0.159 ns at the fast one, both hold, with a 5% derate and no routing violation
-(flow and sequencer benches, `signoff sim` at commit 4281e22).
+(flow and sequencer benches, CI run at commit 034e42b).
 
 ![Wake-up at ss_cold](plots/wake_ss_cold.png)
 
@@ -155,20 +179,24 @@ of its margin over the input noise. The model bench takes every parameter from
 block runs at its own corner and compares the model, for the same nominal die
 with no offset and no noise, with a bisection of the transistors.
 
-The curves below are model figures, with the three-sigma offset of the
-mismatch run (7.61 mV at the rail, taken at tt and applied at every corner) and
-the noise. Circles are the model bench's transistor runs, nominal dies with
-silent devices, and the dotted curves are the model for those same dies. With
-a three-sigma offset the error rate falls below 1e-12 from a step of about
-78 mV at tt, 82 mV at ss_cold and 73 mV at ff_hot, against the 150 mV of the
+The curves below are model figures over the model bench's window,
+half-symbols 40 to 261 (2.0 to 13.1 us: the whole droop ramp and 1.1 us of its
+bottom), with the three-sigma offset of the mismatch run (7.21 mV at the rail,
+taken at tt and applied at every corner) and the noise. Circles are the model
+bench's transistor runs, nominal dies with silent devices, and the dotted
+curves are the model for those same dies, with no offset and no noise. With a
+three-sigma offset the error rate falls below 1e-12 from a step of about
+78 mV at tt, 84 mV at ss_cold and 72 mV at ff_hot, against the 150 mV of the
 link, so the 75 mV stretch figure holds for the nominal die but not for a
 three-sigma one. At 150 mV the model's error rate stays below 1e-15 up to a
-droop over 10 us of 0.61 V at ss_cold, 0.70 V at tt and 0.84 V at ff_hot.
+droop over 10 us of 0.59 V at ss_cold, 0.69 V at tt and 0.84 V at ff_hot. The
+curves come from `make curves` at commit 6b6f23a (their titles name e1e1c27,
+the commit at which the run ended, with the same circuits).
 
 Past the 0.22 V of the specification the droop curves are the model alone. The
 model keeps each block's gains at its corner's bias point and has no headroom
 term, while on a deeper droop the rail falls below the 1.48 V at which the
-extractor's tail margin is checked (94.8 mV at ss_cold). No transistor run
+extractor's tail margin is checked (99.1 mV at ss_cold). No transistor run
 backs those parts of the curves.
 
 ![Error rate against step](plots/error_vs_step.png)
@@ -184,8 +212,9 @@ plots.
 
 The link run at ss_cold, the corner with the longest delay, sends 127 bits of
 PRBS7 as 150 mV steps through the supply network, with the droop starting under
-the counted pattern and the ripple added at the die (extracted core, commit
-4281e22, `make plots`).
+the counted pattern and the ripple added at the die (four blocks extracted,
+`make plots` started at commit 0fa39df with the circuits of 034e42b; the
+title names e1e1c27, the commit at which the run ended).
 
 ## Design notes
 
@@ -193,15 +222,35 @@ The design has no feedback amplifier and no self-biased block. Every current
 comes from the reference pin through the bias mirror, so there is no loop whose
 stability or start-up must be shown, and the wake-up is bound by the
 sequencer's fixed count. In power-down bias_en pulls the bias line to vss
-(0.46 mV at most, bias_mirror bench, schematic) and clamps the restorer's
-internal nodes to the rails, so the analog blocks carry no bias current.
+(0.46 mV at most, bias_mirror bench, extracted) and clamps the restorer's
+internal nodes to the rails, so the analog blocks carry no bias current. A
+0.8 pF MiM capacitor holds the bias line against the restorer's kickback
+through the tail units: without it a still rail let the restorer toggle every
+clock period and moved ls_out by 1.66 mV peak to peak at ff_hot, against
+0.69 mV with it (disturb bench, extracted).
 
 ## Layout
 
-![Layout core](plots/core_layout.png)
+![Drawn blocks](plots/layout.png)
 
-The extractor and restorer are drawn as one core of 36.5 um by 91.4 um, clean
-in Magic's and KLayout's DRC and matched to its schematic in netgen LVS. The
-lvt input pair is split into four fingers a side, placed ABBA with a dummy at
-each end, with interleaved load resistors. The level shifter, tracker and bias
-mirror are not drawn yet and are judged as schematics.
+Each analog block is drawn by a short gdstk script (layout/) on the kit's
+Magic device bodies. Each is clean in Magic's and KLayout's DRC and matches its
+schematic in netgen LVS in its own configuration (CI run at commit 034e42b).
+The macro is not assembled yet: the picture places the blocks side by side at
+one scale, and the nets between them carry estimated wire loads.
+
+| Block | Size | Area | Drawn |
+|---|---|---|---|
+| Bias mirror | 25.16 by 33.66 um | 847 um² | the diode, the reference switch, the clamp and its inverter in one row inside tap rings, and a 20 by 20 um MiM capacitor (0.8 pF) on vbn above them; vbn leaves on one metal2 track |
+| Level shifter | 11.36 by 16.91 um | 192 um² | the lvt PMOS diode in two 5 um fingers over two sink units of the mirror's own 5 by 1 um body; ls_out carries 5.3 fF of wiring |
+| Baseline tracker | 52.00 by 131.38 um | 6,832 um² | three 119 um res_high_po segments in a tap ring, the 30 by 30 um MiM capacitor beside them, and the precharge and track switches at the segments' ends; baseline runs on metal3 between resistors and capacitor, away from every clock and logic net |
+| Core (extractor and restorer) | 36.48 by 94.20 um | 3,437 um² | the lvt input pair in four fingers a side, placed ABBA with a dummy at each end and with matched drain, source and clock tracks; interleaved load resistors with a dummy at each end; the restorer's cross-coupled pairs mirrored about the axis; a tap ring round the pair and its loads |
+
+The areas are the sign-off's figures, and the level shifter's ls_out wiring is
+from its design note. In the core, outp and outn carry 19.21 and 19.48 fF of
+extracted wiring (1.41% apart), their couplings to the extractor's tail are
+1.99 and 2.15 fF, and the clock's couplings to the restorer's load nodes a and
+b are 0.273 and 0.251 fF (`make core-match` at commit ceccbff, whose core
+layout is that of 034e42b). The baseline couples 0.15 fF to each tracker
+switch's gate line and 0.11 fF to each inverted one (extracted tracker, CI
+run).
