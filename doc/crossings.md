@@ -13,6 +13,15 @@ The macro benches (link, tracker, disturb and powerdown) simulate the drawn
 core from its extracted netlist, and the block benches (bias_mirror,
 level_shifter, extractor, restorer and headroom) simulate the schematics.
 
+These runs were made before the level shifter, the baseline tracker and the
+bias mirror were drawn. On the drawn blocks, only the tracker bench has been
+run again at the crossings, at ss_cold_passives_low_1v7 and
+ff_hot_passives_high_1v9, where its time constant first read 0.545 us and
+1.017 us, the second past the 1 us limit. With the segments shortened to
+119 um it reads 0.519 us and 0.970 us (``signoff sim crossings/kea_rail.toml
+tracker``, every analog block extracted; see the note on the tracker at the
+crossings). The other crossings have not been run on the drawn blocks.
+
 ## Crossings
 
 | Case | Process | Rail | Temperature | res and cap | Benches |
