@@ -2,6 +2,8 @@
 
 PYTHON ?= python3
 BUILD  := build
+# the commit that runs outside CI start from, read once when make starts
+RUN_COMMIT := $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD || echo ' with uncommitted changes')
 
 .PHONY: all test clean
 all:

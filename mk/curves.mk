@@ -2,13 +2,11 @@
 
 CURVES_DIR := $(BUILD)/curves
 CURVES_CORNERS := tt ss_cold ff_hot
-# the commit the runs start from, read once when make starts
-CURVES_COMMIT := $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD || echo ' with uncommitted changes')
 
 .PHONY: curves
 curves: $(addprefix $(CURVES_DIR)/,$(addsuffix /model.json,$(CURVES_CORNERS))) $(CURVES_DIR)/offset/values.csv
 	$(PYTHON) tools/plot_curves.py --runs $(CURVES_DIR) --offset $(CURVES_DIR)/offset/values.csv --out doc/plots \
-	    --label "model bench and offset run, signoff sim of commit $(CURVES_COMMIT)"
+	    --label "model bench and offset run, signoff sim of commit $(RUN_COMMIT)"
 	mv doc/plots/error_curves.csv doc/error_curves.csv
 
 # One model bench a corner, each on its own core

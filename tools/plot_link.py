@@ -18,6 +18,14 @@ def read_wave(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+def read_run(wave_path, stimulus_path):
+    """A bench's waveform, its time in us, and the sent half-symbols with their length."""
+    wave = read_wave(wave_path)
+    with open(stimulus_path) as handle:
+        stimulus = json.load(handle)
+    return wave, wave["time"] * 1e6, np.array(stimulus["levels"]), stimulus["half_symbol_s"]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("wave")
@@ -26,12 +34,7 @@ def main():
     parser.add_argument("--title", required=True)
     args = parser.parse_args()
 
-    wave = read_wave(args.wave)
-    with open(args.stimulus) as handle:
-        stimulus = json.load(handle)
-    half = stimulus["half_symbol_s"]
-    levels = np.array(stimulus["levels"])
-    time_us = wave["time"] * 1e6
+    wave, time_us, levels, half = read_run(args.wave, args.stimulus)
 
     # draw the rail and the decoded stream
     figure, (rail, data) = plt.subplots(2, 1, figsize=(7, 4.2), dpi=90)

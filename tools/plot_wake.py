@@ -2,7 +2,6 @@
 """Wake-up plot"""
 
 import argparse
-import json
 import sys
 
 import matplotlib
@@ -10,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from plot_link import read_wave
+from plot_link import read_run
 
 
 def main():
@@ -22,12 +21,7 @@ def main():
     parser.add_argument("--title", required=True)
     args = parser.parse_args()
 
-    wave = read_wave(args.wave)
-    with open(args.stimulus) as handle:
-        stimulus = json.load(handle)
-    half = stimulus["half_symbol_s"]
-    levels = np.array(stimulus["levels"])
-    time_us = wave["time"] * 1e6
+    wave, time_us, levels, half = read_run(args.wave, args.stimulus)
     vccd = wave["v(vccd)"]
 
     # Find enable and the first valid bit
