@@ -15,7 +15,7 @@ xclkgate clk_seq clk_en_i vss vss vccd vccd clk_gated sky130_fd_sc_hd__dlclkp_1
 
 * analog chain
 xbias vdd vss iref bias_en_i vbn bias_mirror
-xshift vdd vss vbn ls_out level_shifter
+xshift vdd vss vbn precharge_i bias_en_i ls_out level_shifter
 xtrack vdd vss ls_out baseline precharge_i track_i baseline_tracker
 xcore vdd vss ls_out baseline vbn clk_gated bias_en_i rx core
 

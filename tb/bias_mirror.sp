@@ -19,7 +19,7 @@ xbias vdd vss iref bias_en vbn bias_mirror
 * two sinks return through vsink, which meters the mirrored unit current with
 * no extra load on vbn.
 vsink vss sink_vss 0
-xshift vdd sink_vss vbn ls_out level_shifter
+xshift vdd sink_vss vbn low bias_en ls_out level_shifter
 xtrack vdd vss ls_out baseline low low baseline_tracker
 xcore vdd vss ls_out baseline vbn low bias_en rx core
 

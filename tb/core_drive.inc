@@ -9,8 +9,9 @@
 vrail vdd 0 {vdd}
 vgnd vss 0 0
 ven bias_en vss {vdd}
+vlow low vss 0
 xbias vdd vss bias_en vbn bench_bias
-xshift vdd vss vbn ls_dc level_shifter
+xshift vdd vss vbn low bias_en ls_dc level_shifter
 cwvbn vbn vss 40f
 
 * differential input about the level shifter's level

@@ -12,7 +12,7 @@ vgnd vss 0 0
 ven bias_en vss {vdd}
 vlow low vss 0
 xbias vdd vss bias_en vbn bench_bias
-xshift vdd vss vbn ls_dc level_shifter
+xshift vdd vss vbn low bias_en ls_dc level_shifter
 vsig ls_out ls_dc dc 0 ac 0.5
 vbase ls_dc baseline dc 0 ac 0.5
 xext vdd vss ls_out baseline vbn outp outn extractor

@@ -9,7 +9,7 @@ ven bias_en vss {vdd}
 vdecide clk vss {vdd}
 vlow low vss 0
 xbias vdd vss bias_en vbn bench_bias
-xshift vdd vss vbn ls_out level_shifter
+xshift vdd vss vbn low bias_en ls_out level_shifter
 xcore vdd vss ls_out baseline vbn clk bias_en rx core
 crx rx vss 5f
 

@@ -12,7 +12,7 @@ vgnd vss 0 0
 ven bias_en vss {vdd}
 vlow low vss 0
 xbias vdd vss bias_en vbn bench_bias
-xshift vdd vss vbn ls_out level_shifter
+xshift vdd vss vbn low bias_en ls_out level_shifter
 xtrack vdd vss ls_out baseline low low baseline_tracker
 vdecided core_base baseline dc 0
 xcore vdd vss ls_out core_base vbn bias_en bias_en rx core
