@@ -1,23 +1,25 @@
 * receiver on the rail, for the link and wake benches
 * The including deck defines tx_data (the rail steps) and drives txdc
-* (transmitter DC level with any droop) and enable.
+* (transmitter DC level with any droop), enable, on (the bench reference's
+* own enable) and traffic (1 while the transmitter and the ripple run, 0 for
+* a still rail).
 
 .include $ROOT/tb/supply.inc
 .include $ROOT/spice/kea_rail.spice
 .include $ROOT/tb/sequencer.inc
 
 * transmitter data steps
-xtx tx txdc tx_data
+xtx tx_steps txdc tx_data
+btx tx txdc v = v(tx_steps, txdc)*v(traffic)
 vgnd vss 0 0
 
 * supply network, ripple on the die side, pins measured apart
 xnet tx die vss supply_network
-vripple rail die sin(0 0.015 33meg)
+bripple rail die v = 0.015*sin(2*pi*33meg*time)*v(traffic)
 vana rail vdd 0
 vlogic rail vccd 0
 
 * reference, clock and reset
-von on vss 1
 vrefsup rail refsup 0
 xref refsup iref vss on reference
 xclk rail vss clk bench_clock

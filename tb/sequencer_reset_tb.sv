@@ -5,10 +5,9 @@
 // One sequencer whose unknown outputs are counted
 module reset_probe #(
     parameter string NAME     = "dut",
-    parameter int    N_BIAS   = 4,
-    parameter int    N_PRE    = 6,
-    parameter int    N_TRACK  = 14,
-    parameter int    N_SETTLE = 2
+    parameter int    N_PRE    = 4,
+    parameter int    N_TRACK  = 9,
+    parameter int    N_SETTLE = 1
 ) (
     input logic clk,
     input logic rst_n,
@@ -23,7 +22,7 @@ module reset_probe #(
     int         unknown = 0;
 
     sequencer #(
-        .N_BIAS(N_BIAS), .N_PRE(N_PRE), .N_TRACK(N_TRACK), .N_SETTLE(N_SETTLE)
+        .N_PRE(N_PRE), .N_TRACK(N_TRACK), .N_SETTLE(N_SETTLE)
     ) dut (
         .clk(clk), .rst_n(rst_n), .enable(enable),
         .bias_en(outputs[0]), .precharge(outputs[1]), .track(outputs[2]),
@@ -84,7 +83,7 @@ module sequencer_reset_tb;
         .clk(clk), .rst_n(rst_n_event), .enable(enable_high));
     reset_probe #(.NAME("clock_gated")) clock_gated (
         .clk(clk_stopped), .rst_n(rst_n), .enable(enable_low));
-    reset_probe #(.NAME("short_low"), .N_BIAS(1), .N_PRE(2), .N_TRACK(3), .N_SETTLE(1))
+    reset_probe #(.NAME("short_low"), .N_PRE(1), .N_TRACK(3), .N_SETTLE(1))
         short_low (.clk(clk), .rst_n(rst_n), .enable(enable_low));
 
     task automatic check_all();

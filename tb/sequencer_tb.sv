@@ -5,10 +5,9 @@
 // One sequencer against its own cycle model
 module sequencer_check #(
     parameter string NAME     = "dut",
-    parameter int    N_BIAS   = 4,
-    parameter int    N_PRE    = 6,
-    parameter int    N_TRACK  = 14,
-    parameter int    N_SETTLE = 2
+    parameter int    N_PRE    = 4,
+    parameter int    N_TRACK  = 9,
+    parameter int    N_SETTLE = 1
 ) (
     input logic clk,
     input logic rst_n,
@@ -19,15 +18,15 @@ module sequencer_check #(
     localparam int  PRINT_LIMIT = 200;
 
     // expected phases, in clock edges since enable and rst_n were both high
-    localparam int BIAS_ON   = 2;
-    localparam int PRE_ON    = BIAS_ON + N_BIAS;
-    localparam int TRACK_ON  = PRE_ON + N_PRE;
+    localparam int SYNC_ON   = 2;
+    localparam int TRACK_ON  = SYNC_ON + N_PRE;
     localparam int TRACK_OFF = TRACK_ON + N_TRACK;
     localparam int READY_ON  = TRACK_OFF + N_SETTLE;
 
     logic bias_en, precharge, track, clk_en, ready;
 
     int  edges = 0;
+    bit  ready_due = 1'b0;
     int  checks = 0;
     int  failures = 0;
     real last_check = -1.0;
@@ -35,7 +34,7 @@ module sequencer_check #(
     string names[5] = '{"bias_en", "precharge", "track", "clk_en", "ready"};
 
     sequencer #(
-        .N_BIAS(N_BIAS), .N_PRE(N_PRE), .N_TRACK(N_TRACK), .N_SETTLE(N_SETTLE)
+        .N_PRE(N_PRE), .N_TRACK(N_TRACK), .N_SETTLE(N_SETTLE)
     ) dut (
         .clk(clk), .rst_n(rst_n), .enable(enable),
         .bias_en(bias_en), .precharge(precharge), .track(track), .clk_en(clk_en), .ready(ready)
@@ -46,15 +45,22 @@ module sequencer_check #(
         if (rst_n === 1'b1 && enable === 1'b1 && edges <= READY_ON)
             edges = edges + 1;
 
-    always @(negedge rst_n or negedge enable)
+    // ready is due from the falling edge before edge READY_ON
+    always @(negedge clk)
+        if (rst_n === 1'b1 && enable === 1'b1 && edges >= READY_ON - 1)
+            ready_due = 1'b1;
+
+    always @(negedge rst_n or negedge enable) begin
         edges = 0;
+        ready_due = 1'b0;
+    end
 
     function automatic logic [0:4] expected();
-        return {edges >= BIAS_ON,
-                edges >= PRE_ON && edges < TRACK_ON,
+        return {rst_n === 1'b1 && enable === 1'b1,
+                edges < TRACK_ON,
                 edges >= TRACK_ON && edges < TRACK_OFF,
-                edges >= PRE_ON,
-                edges >= READY_ON};
+                edges >= SYNC_ON,
+                ready_due};
     endfunction
 
     // compare every output, once per time step
@@ -95,7 +101,11 @@ module sequencer_tb;
     localparam int  CYCLE_LIMIT    = 200000;
 
     // longest sequence among the instances below, plus margin
-    localparam int  RUN_EDGES = 2 + 6 + 9 + 17 + 4 + 4;
+    localparam int  RUN_EDGES = 2 + 9 + 17 + 4 + 4;
+
+    // enable to ready at the design counts, in periods: the falling edge
+    // before edge 2 + N_PRE + N_TRACK + N_SETTLE
+    localparam real READY_PERIODS = 2 + 4 + 9 + 1 - 0.5;
 
     logic  clk = 1'b0;
     logic  rst_n = 1'b0;
@@ -116,11 +126,11 @@ module sequencer_tb;
     // free-running and gated clocks, at the design counts and at others
     sequencer_check #(.NAME("free")) free (.clk(clk), .rst_n(rst_n), .enable(enable));
     sequencer_check #(.NAME("gated")) gated (.clk(clk_seq), .rst_n(rst_n), .enable(enable));
-    sequencer_check #(.NAME("short_free"), .N_BIAS(1), .N_PRE(2), .N_TRACK(3), .N_SETTLE(1))
+    sequencer_check #(.NAME("short_free"), .N_PRE(1), .N_TRACK(3), .N_SETTLE(1))
         short_free (.clk(clk), .rst_n(rst_n), .enable(enable));
-    sequencer_check #(.NAME("short_gated"), .N_BIAS(1), .N_PRE(2), .N_TRACK(3), .N_SETTLE(1))
+    sequencer_check #(.NAME("short_gated"), .N_PRE(1), .N_TRACK(3), .N_SETTLE(1))
         short_gated (.clk(clk_seq), .rst_n(rst_n), .enable(enable));
-    sequencer_check #(.NAME("long_gated"), .N_BIAS(6), .N_PRE(9), .N_TRACK(17), .N_SETTLE(4))
+    sequencer_check #(.NAME("long_gated"), .N_PRE(9), .N_TRACK(17), .N_SETTLE(4))
         long_gated (.clk(clk_seq), .rst_n(rst_n), .enable(enable));
 
     // stop a run that never ends
@@ -163,8 +173,8 @@ module sequencer_tb;
     real short_widths[] = '{1.0, 10.0, 30.0, 45.0, 60.0, 100.0};
     real break_offsets[] = '{0.5, 12.5, 37.5, 49.5};
     real low_widths[] = '{1.0, 30.0, 120.0};
-    int  enable_edge;
-    int  ready_edge;
+    real edge_time;
+    real ready_time;
 
     initial begin
         $timeformat(-9, 3, " ns", 0);
@@ -174,26 +184,28 @@ module sequencer_tb;
         #10 rst_n = 1'b1;
         repeat (2) @(posedge clk);
 
-        // normal sequence, and enable to ready in cycles
+        // normal sequence, and enable to ready in periods
         scenario = "normal sequence";
         after_edge(10.0);
         enable = 1'b1;
-        enable_edge = cycles;
-        ready_edge = -1;
-        repeat (RUN_EDGES + 40) begin
-            @(posedge clk);
-            #1;
-            if (free.ready === 1'b1 && ready_edge < 0)
-                ready_edge = cycles;
-        end
+        edge_time = $realtime - 10.0;
+        ready_time = -1.0;
+        fork
+            begin
+                @(posedge free.ready);
+                ready_time = $realtime;
+            end
+        join_none
+        repeat (RUN_EDGES + 40) @(posedge clk);
+        disable fork;
         checks = checks + 1;
-        if (ready_edge < 0) begin
+        if (ready_time < 0.0) begin
             failures = failures + 1;
             $display("FAIL at %t: free.ready never rose after enable (%s)", $realtime, scenario);
-        end else if (ready_edge - enable_edge != 28) begin
+        end else if ((ready_time - edge_time) / (2.0 * HALF_PERIOD_NS) != READY_PERIODS) begin
             failures = failures + 1;
-            $display("FAIL at %t: free.ready %0d cycles after enable, expected 28 (%s)",
-                     $realtime, ready_edge - enable_edge, scenario);
+            $display("FAIL at %t: free.ready %.2f periods after the edge before enable, expected %.2f (%s)",
+                     $realtime, (ready_time - edge_time) / (2.0 * HALF_PERIOD_NS), READY_PERIODS, scenario);
         end
 
         // enable raised at each offset from the clock edge

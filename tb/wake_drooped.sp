@@ -2,9 +2,12 @@
 .include $ROOT/build/stim/tx_data.spice
 .include $ROOT/tb/receiver.inc
 
-* enable just after a falling clock edge, rail held at its level
+* Enable rises just after a falling clock edge, the slowest phase, as in the
+* wake bench, with the rail held at its level.
 vtx txdc vss {vdd}
-ven enable vss pwl(0 0 226n 0 227n {vdd})
+ven enable vss pwl(0 0 275.5n 0 276.5n {vdd})
+von on vss 1
+vtraffic traffic vss 1
 
 .control
 set num_threads=1
