@@ -15,9 +15,9 @@ BAR_WIDTH = 2.0
 # resistor segments left to right, with the nets at their bottom and top ends
 # xr2 sits in the middle, so both joints (mid below, tap above) are between neighbours.
 SEGMENTS = [
-    ("xr3", "kr_res_l119", "mid", "baseline", 3.2),
-    ("xr2", "kr_res_l119", "mid", "tap", 5.4),
-    ("xr1", "kr_res_l119", "ls_out", "tap", 7.6),
+    ("xr3", "kr_res_l123p8", "mid", "baseline", 3.2),
+    ("xr2", "kr_res_l123p8", "mid", "tap", 5.4),
+    ("xr1", "kr_res_l123p8", "ls_out", "tap", 7.6),
 ]
 RING = (1.0, 9.4)
 BAND_BOTTOM = 3.91
@@ -127,7 +127,13 @@ def main():
     cap_origin = (snap(CAP_LEFT - cx0), centre_y)
     top.add(gdstk.Reference(cap, cap_origin))
     cap_right = cap_origin[0] + cx1
-    print(f"baseline_tracker: placed the capacitor, {cx1 - cx0:.2f} x {cy1 - cy0:.2f} um")
+
+    # find the top-plate contact strip, the leftmost metal4 of the body
+    (sx0, _), (sx1, _) = min((p.bounding_box() for p in cap.get_polygons(layer=M4[0], datatype=M4[1])),
+                             key=lambda box: box[0][0])
+    strip_right = cap_origin[0] + sx1
+    print(f"baseline_tracker: placed the capacitor, {cx1 - cx0:.2f} x {cy1 - cy0:.2f} um, "
+          f"metal4 strip {sx1 - sx0:.2f} um wide")
 
     # switch clusters at both ends, drawn outward from the band
     reach = {}
@@ -230,11 +236,13 @@ def main():
         print(f"baseline_tracker: placed the {nets['ctl']} switch, {len(CLUSTER)} bodies")
 
     # baseline column, and its strap onto the capacitor's top plate
+    # The strap stops at the contact strip. Magic counts metal4 over the MiM
+    # plate as wiring to the bottom plate, which the device model already holds.
     y_low = reach[("bottom", "baseline")][2]
     y_high = reach[("top", "baseline")][2]
     draw.rect(M3, BASELINE_X - COLUMN_WIDTH / 2, y_low - 0.2, BASELINE_X + COLUMN_WIDTH / 2, y_high + 0.2)
     strap_y0, strap_y1 = centre_y - 10.0, centre_y + 10.0
-    draw.rect(M4, BASELINE_X - 0.2, strap_y0, CAP_LEFT + 2.0, strap_y1)
+    draw.rect(M4, BASELINE_X - 0.2, strap_y0, strip_right, strap_y1)
     draw.cuts(VIA3, 0.2, 0.2, BASELINE_X - 0.2, strap_y0, BASELINE_X + 0.2, strap_y1)
 
     # capacitor bottom plate and the ring to the ground bar

@@ -2,10 +2,10 @@
 .subckt baseline_tracker vdd vss ls_out baseline precharge track
 
 * resistor in three equal segments, tapped at one third
-xr1 ls_out tap vss sky130_fd_pr__res_high_po w=0.35 l=119 $ 325 ohm/sq, 110 kOhm a segment; on the extraction, tau inside 0.5 to 1 us from ss, -40 C with low passives to ff, 85 C with high ones
-xr2 tap mid vss sky130_fd_pr__res_high_po w=0.35 l=119
-xr3 mid baseline vss sky130_fd_pr__res_high_po w=0.35 l=119
-xcap baseline vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF at 2 fF/um2, tau 0.72 us at tt on the extraction, with the gate and wire loads
+xr1 ls_out tap vss sky130_fd_pr__res_high_po_0p35 l=123.8 $ 124.1 kOhm a segment at tt, 27 C; on the extraction, tau 2.9% inside both ends of 0.5 to 1 us, at ss, -40 C with low passives and at ff, 85 C with high ones
+xr2 tap mid vss sky130_fd_pr__res_high_po_0p35 l=123.8
+xr3 mid baseline vss sky130_fd_pr__res_high_po_0p35 l=123.8
+xcap baseline vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF at tt, tau 0.72 us at tt on the extraction, with the gate and wire loads
 
 * switch drive
 xpinvp precharge_n precharge vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
