@@ -2,9 +2,9 @@ Planted fault: a short tracker segment
 ======================================
 
 The planted fault (tests/faults/tracker_short_segment.patch) draws the middle
-segment of the baseline tracker's resistor 11.9 um long where it should be
-119 um, a slip of one digit in the layout's body list. The patch adds an
-11.9 um body to layout/baseline_tracker_bodies.tcl and gives it to xr2 in
+segment of the baseline tracker's resistor 12.38 um long where it should be
+123.8 um, a slip of one digit in the layout's body list. The patch adds a
+12.38 um body to layout/baseline_tracker_bodies.tcl and gives it to xr2 in
 layout/baseline_tracker.py. The layout script aligns the segments at their
 bottom ends and runs each top terminal to its track, so the short segment is
 still wired between mid and tap, and the layout stays clean in DRC. The
@@ -24,21 +24,22 @@ ff_hot:
      - 0.719
      - 0.511
    * - ss_cold
-     - 0.853
-     - 0.606
+     - 0.857
+     - 0.608
    * - ff_hot
-     - 0.587
-     - 0.418
+     - 0.585
+     - 0.416
 
 Both columns come from ``signoff run signoff/baseline_tracker.toml -j 2`` on
-the extracted tracker (uncommitted tree on top of dcebaef, with 119 um
-segments), the clean one from its spec check and the faulty one from its
-faults check.
+the extracted tracker at commit 73385ae (123.8 um segments), the clean one
+from its spec check and the faulty one from its faults check. The fault runs
+row tau_us only, so the crossings were not run with it.
 
 LVS refuses the faulty layout as well. Series resistors are merged before
-the match, and the merged xr2 and xr3 read 130.9 um against the schematic's
-238 um (``signoff run signoff/baseline_tracker.toml --only lvs`` on a copy of
-the same tree with the patch applied). The [[fault]] entry still aims at row tau_us,
+the match, and the merged xr2 and xr3 read 136.18 um against the schematic's
+247.6 um (``signoff extract signoff/baseline_tracker.toml baseline_tracker``
+on a copy of commit 73385ae with the patch applied, where ``signoff run
+signoff/baseline_tracker.toml --only drc`` passed). The [[fault]] entry still aims at row tau_us,
 because the faults check runs only the named row.
 
 The time constant is a parameter of the error model, so the fault moves the

@@ -29,8 +29,13 @@ Fix
 ---
 
 Each of the three res_high_po segments is lengthened from 122 um to 125 um,
-which raises the time constant by 2.5% at every corner. The tracker now gives
+which raises the time constant by 2.5% at every corner. The tracker then gave
 0.513 us at low passives and -40 C and 0.970 us at high passives and 85 C on
-the extracted core (make crossings at commit 55a9764), which leaves 2.6% and
+the extracted core (make crossings at commit 55a9764), which left 2.6% and
 3.0% of margin. The wake-up and link benches were run again after the change
-and still meet their rows.
+and still met their rows.
+
+The segments have since been sized on the drawn tracker's extraction, first
+at 119 um and then at 123.8 um, and the case is now row tau_passives_low_us
+of signoff/baseline_tracker.toml (see the notes on the tracker at the
+crossings and on the tracker's re-centring).

@@ -17,8 +17,12 @@ is a locked corner, so no row of the sign-off failed.
 Cause: the segments were sized on the schematic with 3% of margin at the
 ceiling, less than the extraction adds.
 
-Fix: each segment is 119 um, so the two ends sit about equally far inside
-0.5 to 1 us on the extraction. The same runs then read 0.519 us and
-0.970 us, and the tracker's own configuration 0.719 us at tt, 0.853 us at
+Fix: each segment was shortened to 119 um, so the two ends sat about equally
+far inside 0.5 to 1 us on the extraction. The same runs then read 0.519 us
+and 0.970 us, and the tracker's own configuration 0.719 us at tt, 0.853 us at
 ss_cold and 0.587 us at ff_hot (``signoff run signoff/baseline_tracker.toml
 -j 2``, same tree).
+
+That sizing counted the 79 fF twice. The capacitor's metal4 now stops at its
+contact strip, the segments are 123.8 um, and both crossings are rows of the
+tracker's configuration (see the note on the tracker's re-centring).
