@@ -16,7 +16,9 @@ Magic counted the metal4 that the kit's generator draws over the whole MiM
 plate as wiring capacitance from baseline to the bottom plate, although the
 capacitor's model already holds that area (see the note on the capacitor plate
 overlap). The extracted baseline carried 98.35 fF to vss, 79 fF of it this
-double count, and the segments had been sized on that extraction. With the
+double count (``signoff extract signoff/baseline_tracker.toml
+baseline_tracker`` at commit 56939b3), and the segments had been sized on
+that extraction. With the
 count taken out, the time constant at ss, -40 C, low passives and 1.7 V is
 0.495 us, below the 0.5 us floor.
 
@@ -32,23 +34,25 @@ Fix
 The capacitor body is drawn with ``ccov +10`` in
 layout/baseline_tracker_bodies.tcl, so its metal4 is a 2.97 um strip over the
 top-plate contacts at the plate's left edge, and the baseline's metal4 strap
-from the metal3 column ends on that strip. Extracted alone with ``ext2spice
-cthresh 0``, the kit's body reads 79.0 fF between its plates with metal4 over
-the whole plate and 10.3 fF with the strip, so 68.7 fF of the 79 fF is gone.
-In the extracted block (build/extracted/baseline_tracker.spice), the
-capacitance from baseline to vss falls from 98.35 fF to 28.24 fF with the
-segments unchanged at 119 um. The other 1.4 fF of that fall is the top plate's
-smaller metal4 over the substrate. With 123.8 um segments it is 28.70 fF.
+from the metal3 column ends on that strip. The kit's body, generated and
+extracted alone in Magic with ``ext2spice cthresh 0``, reads 79.0 fF between
+its plates with metal4 over the whole plate and 10.3 fF with the strip, so
+68.7 fF of the 79 fF is gone. In the extracted block
+(build/extracted/baseline_tracker.spice), the capacitance from baseline to vss
+falls from 98.35 fF to 28.24 fF with ``ccov +10`` alone and the segments still
+at 119 um (uncommitted tree on top of 56939b3). The other 1.4 fF of that
+70.1 fF fall is the top plate's smaller metal4 over the substrate. With the
+123.8 um segments it is 28.70 fF (commit 73385ae).
 
 The schematic now writes sky130_fd_pr__res_high_po_0p35 l=123.8, as
 extraction gives it.
 
 The segments were lengthened from 119 um to 123.8 um. The capacitor was left at
-30 by 30 um, because a larger one slows the precharge from power-down, which
-is budgeted for at most 2 pF (case R9 of the design review). The spread from
-the low crossing to the high one is 1.89 to 1 on the extraction. Because the
-resistor and capacitor corners scale the time constant, the two ends are set
-the same fraction inside the row, 2.94% above 0.5 us and 2.91% below 1 us
+30 by 30 um, because a larger one slows the precharge from power-down (case R9
+of the design review), and it already reaches 2.04 pF with high passives. The
+spread from the low crossing to the high one is 1.89 to 1 on the extraction.
+Because the passives' corners scale the time constant by a factor, the two
+ends are set the same fraction inside the row, 2.94% above 0.5 us and 2.91% below 1 us
 (14.7 ns and 29.1 ns).
 
 Results
@@ -89,10 +93,10 @@ Results
      - 0.971
 
 The last column comes from ``signoff run signoff/baseline_tracker.toml -j 2``
-at commit 73385ae, which ended SIGNOFF PASS with the planted short segment
-caught. The schematic column comes from ``signoff sim
-signoff/baseline_tracker.toml tracker --corner CORNER --schematic`` at the same
-commit. The first two columns are from ``signoff sim
+at commit 73385ae, and again at 1dc8711 with the same figures, each ending
+SIGNOFF PASS with the planted short segment caught. The schematic column comes
+from ``signoff sim signoff/baseline_tracker.toml tracker --corner CORNER
+--schematic`` at commit 73385ae. The first two columns are from ``signoff sim
 signoff/baseline_tracker.toml tracker --corner CORNER`` on uncommitted trees on
 top of 56939b3 with the two crossing corners added to the configuration, the
 first with the design as it was and the second with ``ccov +10`` alone. The
