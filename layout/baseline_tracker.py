@@ -35,7 +35,7 @@ CAP_LEFT = 12.8
 CLUSTER = [
     ("sw_n", "kr_nlvt_w2_l0p35", "ctl", "baseline", "a", 13.4),
     ("sw_p", "kr_plvt_w2_l0p35", "ctl_n", "a", "baseline", 15.2),
-    ("inv_p", "kr_p_w1_l0p15", "ctl", "vdd", "ctl_n", 16.9),
+    ("inv_p", "kr_p_w1_l0p35", "ctl", "vdd", "ctl_n", 16.9),
     ("inv_n", "kr_n_w0p5_l0p15", "ctl", "ctl_n", "vss", 18.5),
 ]
 STRAP_X = 17.7

@@ -17,6 +17,6 @@ body kr_plvt_w2_l0p35 pfet_01v8_lvt {w 2 l 0.35 nf 1 topc 1 botc 0}
 
 # switch drive
 body kr_n_w0p5_l0p15 nfet_01v8 {w 0.5 l 0.15 nf 1 topc 1 botc 0}
-body kr_p_w1_l0p15 pfet_01v8 {w 1 l 0.15 nf 1 topc 1 botc 0}
+body kr_p_w1_l0p35 pfet_01v8 {w 1 l 0.35 nf 1 topc 1 botc 0}
 
 quit -noprompt

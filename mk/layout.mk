@@ -15,6 +15,7 @@ layout: $(GDS)
 # device bodies from the kit's generators, one folder a block
 $(BUILD)/layout/%/.done: layout/%_bodies.tcl layout/body.tcl
 	@mkdir -p $(@D)
+	@rm -f $(@D)/kr_*.gds
 	cd $(@D) && $(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/$*_bodies.tcl </dev/null >magic.log 2>&1 || { cat magic.log; exit 1; }
 	@grep '^devices:' $(@D)/magic.log
 	@touch $@

@@ -8,9 +8,9 @@ xr3 mid baseline vss sky130_fd_pr__res_high_po_0p35 l=123.8
 xcap baseline vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF at tt, tau 0.72 us at tt on the extraction, with the gate and wire loads
 
 * switch drive
-xpinvp precharge_n precharge vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+xpinvp precharge_n precharge vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in power-down, where precharge is held high; at L 0.15 it leaks 45 nA at ff_hot
 xpinvn precharge_n precharge vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtinvp track_n track vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+xtinvp track_n track vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the precharge inverter
 xtinvn track_n track vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * precharge switch across the whole resistor
