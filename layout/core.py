@@ -114,8 +114,17 @@ COLUMNS = {
     "out_n": -12.2,
     "bias_en": -13.8,
     "rx": -15.4,
-    "vbn": -17.0,
 }
+
+# Columns that join only some zones of their net, as (net, x, zones). vbn climbs
+# the left edge to the channel below the restorer, and a short column on the
+# axis takes it up between the restorer's input gates to the tails, so that no
+# stub of the restorer's output stage comes near it. m still has to cross the
+# axis under that column, because both of its gates face down.
+BRIDGES = [
+    ("vbn", -17.0, [(0, "high"), (3, "low")]),
+    ("vbn", 0.0, [(3, "low"), (3, "high")]),
+]
 
 # A substrate ring, tied to vss, closes round the pair and its loads: strips
 # below the pair and above the loads, and a side strip at each end.
@@ -134,19 +143,25 @@ PAD_ZONES = {
 }
 
 # Track order bottom to top, where it must be set. A shield is a supply track
-# with no pads, so that both nets of a pair have the same neighbours.
+# with no pads, so that both nets of a pair have the same neighbours. Below the
+# restorer, vbn runs farthest from the rows on each side of its bridge, so that
+# no other stub crosses it.
 SHIELD = " shield"
 TRACK_ORDER = {
     (1, "low"): ["vss", "tail_e"],
     (1, "high"): ["vss", "outn", "outp", "vss shield"],
     (2, "low"): ["vss", "baseline", "ls_out"],
     (2, "high"): ["vdd", "outp", "outn"],
-    (3, "high"): ["out_n", "bias_en", "bias_n", "m", "vss", "outp", "vbn", "outn", "vss shield"],
+    (3, "low"): ["midp", "midn", "vdd", "vbn"],
+    (3, "high"): ["vdd shield", "out_n", "bias_en", "m", "vss", "bias_n", "outp", "outn", "vss shield", "vbn"],
     (5, "low"): ["clk_gated", "out_n", "bias_en", "vdd", "b", "a"],
 }
 
 # Each pair's tracks span the same width in every zone that holds both.
 MATCHED = [("outp", "outn"), ("a", "b")]
+
+# Tracks that reach past both columns of a pair, so that both cross them.
+ACROSS = {(3, "low", "vbn"): ("outp", "outn")}
 
 # port tracks by channel zone, and the edge each leaves from
 # vbn stays in the lower channels and clk_gated in the top one, so the two never
@@ -239,6 +254,11 @@ def main():
                 zones.setdefault(zone, [])
                 if net not in zones[zone]:
                     zones[zone].append(net)
+    for net, _, joined in BRIDGES:
+        for zone in joined:
+            zones.setdefault(zone, [])
+            if net not in zones[zone]:
+                zones[zone].append(net)
     for zone, order in TRACK_ORDER.items():
         if sorted(net for net in order if not net.endswith(SHIELD)) != sorted(zones[zone]):
             raise SystemExit(f"core: zone {zone} holds {zones[zone]}, not {order}")
@@ -247,8 +267,9 @@ def main():
     # size the supply bars beside the widest row
     x_min = min(x for xs in xs_by_row for x in xs.values()) - 2.0
     x_max = max(x for xs in xs_by_row for x in xs.values()) + 2.0
-    x_min = min(x_min, min(COLUMNS.values()) - 1.0)
-    x_max = max(x_max, max(COLUMNS.values()) + 1.0)
+    column_xs = list(COLUMNS.values()) + [x for _, x, _ in BRIDGES]
+    x_min = min(x_min, min(column_xs) - 1.0)
+    x_max = max(x_max, max(column_xs) + 1.0)
     bar_left = (x_min - BAR_WIDTH, x_min)
     bar_right = (x_max, x_max + BAR_WIDTH)
     edge_left = bar_left[0] - 1.0
@@ -344,6 +365,7 @@ def main():
         xs = list(reach.get(key, []))
         if key[2] in COLUMNS:
             xs.append(COLUMNS[key[2]])
+        xs += [x for net, x, joined in BRIDGES if net == key[2] and key[:2] in joined]
         if xs:
             extent[key] = (min(xs) - 0.3, max(xs) + 0.3)
     for first, second in MATCHED:
@@ -355,6 +377,10 @@ def main():
                 for key in pair:
                     extent[key] = (-half, half)
 
+    for key, pair in ACROSS.items():
+        xs = [COLUMNS[net] for net in pair]
+        extent[key] = (min(extent[key][0], min(xs) - 0.5), max(extent[key][1], max(xs) + 0.5))
+
     # shields span every track of their zone
     for key in track_y:
         if key[2].endswith(SHIELD):
@@ -362,10 +388,7 @@ def main():
             extent[key] = (min(span[0] for span in spans), max(span[1] for span in spans))
 
     # metal2 tracks, reaching columns, bars and port edges
-    column_y = {}
     for (channel, part, net), ty in track_y.items():
-        if net in COLUMNS:
-            column_y.setdefault(net, []).append(ty)
         left, right = extent[(channel, part, net)]
         supply = net.removesuffix(SHIELD)
         if supply == "vss" or PORTS.get((channel, part, net)) == "left":
@@ -377,14 +400,15 @@ def main():
             draw.cuts(VIA2, 0.2, 0.2, bar_left[0] + 0.1, ty - 0.1, bar_left[1] - 0.1, ty + 0.1)
         if supply == "vdd":
             draw.cuts(VIA2, 0.2, 0.2, bar_right[0] + 0.1, ty - 0.1, bar_right[1] - 0.1, ty + 0.1)
-        if net in COLUMNS:
-            draw.via2(COLUMNS[net], ty)
 
-    # metal3 columns
-    for net, ys in column_y.items():
-        x = COLUMNS[net]
+    # metal3 columns, each with a via on every track it joins
+    columns = [(net, x, None) for net, x in COLUMNS.items()] + BRIDGES
+    for net, x, joined in columns:
+        ys = [ty for key, ty in track_y.items() if key[2] == net and (joined is None or key[:2] in joined)]
+        for ty in ys:
+            draw.via2(x, ty)
         draw.rect(M3, x - COLUMN_WIDTH / 2, min(ys) - 0.2, x + COLUMN_WIDTH / 2, max(ys) + 0.2)
-    print(f"core: {len(track_y)} tracks, {len(column_y)} columns")
+    print(f"core: {len(track_y)} tracks, {len(columns)} columns")
 
     # supply bars
     draw.rect(M3, bar_left[0], 0.0, bar_left[1], top_y)
