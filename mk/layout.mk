@@ -31,4 +31,6 @@ layout-plot: $(GDS)
 core-match: $(BUILD)/gds/core.gds
 	signoff extract signoff/core.toml core
 	$(PYTHON) tools/net_caps.py $(BUILD)/extracted/core.spice --pair outp outn --pair xrestore_a xrestore_b \
-	    --pair ls_out baseline --to outp outn xextract_tail --to xrestore_a xrestore_b clk_gated
+	    --pair ls_out baseline --to outp outn xextract_tail --to xrestore_a xrestore_b clk_gated \
+	    --to xrestore_a xrestore_b vbn --to xrestore_m xrestore_out vbn --to xrestore_out_n rx vbn \
+	    --to outp outn vbn --to ls_out baseline vbn --net vbn

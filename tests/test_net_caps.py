@@ -32,6 +32,13 @@ def test_coupling_ignores_the_order_of_the_nets():
     assert net_caps.coupling(found, "outn", "vdd") == 0.0
 
 
+def test_couplings_list_every_other_net_largest_first():
+    found = pairs()
+    listed = [(net, round(value * 1e15, 6)) for net, value in net_caps.couplings(found, "outp")]
+    assert listed == [("vss", 6.0), ("tail", 2.0), ("outn", 1.5)]
+    assert net_caps.couplings(found, "g") == []
+
+
 def test_mismatch_is_taken_over_the_larger_in_either_order():
     assert net_caps.mismatch_pct(9.5, 6.5) == pytest.approx(100 * 3 / 9.5)
     assert net_caps.mismatch_pct(6.5, 9.5) == pytest.approx(100 * 3 / 9.5)
@@ -55,3 +62,13 @@ def test_command_prints_the_pair_and_fails_on_an_unknown_net():
                                           "tail to outp 2.000 fF, to outn 1.000 fF, 50.00% apart"]
     result = subprocess.run(command + ["--pair", "outp", "outx"], capture_output=True, text=True)
     assert result.returncode == 1 and "outx" in result.stderr
+
+
+def test_command_prints_uncoupled_pairs_and_every_coupling_of_a_net():
+    command = [sys.executable, str(ROOT / "tools" / "net_caps.py"), str(CASES / "net_caps_pair.spice")]
+    result = subprocess.run(command + ["--to", "outp", "outn", "vdd", "--net", "tail"], capture_output=True, text=True)
+    assert result.returncode == 0
+    assert result.stdout.splitlines() == ["vdd to outp 0.000 fF, to outn 0.000 fF, neither coupled",
+                                          "tail couples to outp 2.000 fF, outn 1.000 fF"]
+    result = subprocess.run(command + ["--net", "vbn"], capture_output=True, text=True)
+    assert result.returncode == 1 and "vbn" in result.stderr

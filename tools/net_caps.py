@@ -42,6 +42,12 @@ def coupling(pairs, first, second):
     return pairs.get(frozenset((first, second)), 0.0)
 
 
+def couplings(pairs, net):
+    """Every other net that a net couples to, largest coupling first."""
+    found = [(next(iter(pair - {net})), value) for pair, value in pairs.items() if net in pair]
+    return sorted(found, key=lambda item: (-item[1], item[0]))
+
+
 def mismatch_pct(first, second):
     """Difference of two figures over the larger, in percent."""
     larger = max(abs(first), abs(second))
@@ -57,6 +63,8 @@ def main():
                         help="a matched pair of nets, compared in total capacitance")
     parser.add_argument("--to", nargs=3, action="append", default=[], metavar=("NET", "NET", "AGGRESSOR"),
                         help="a matched pair's couplings to one other net")
+    parser.add_argument("--net", action="append", default=[], metavar="NET",
+                        help="every coupling of one net, largest first")
     args = parser.parse_args()
     try:
         with open(args.netlist) as handle:
@@ -66,7 +74,7 @@ def main():
         return 1
 
     nets = {net for pair in pairs for net in pair}
-    for net in [net for group in args.pair + args.to for net in group]:
+    for net in [net for group in args.pair + args.to for net in group] + args.net:
         if net not in nets:
             print(f"net_caps: no capacitor reaches net {net}", file=sys.stderr)
             return 1
@@ -77,7 +85,13 @@ def main():
         print(f"{first} {a:.3f} fF, {second} {b:.3f} fF, {mismatch_pct(a, b):.2f}% apart")
     for first, second, aggressor in args.to:
         a, b = coupling(pairs, first, aggressor) * 1e15, coupling(pairs, second, aggressor) * 1e15
-        print(f"{aggressor} to {first} {a:.3f} fF, to {second} {b:.3f} fF, {mismatch_pct(a, b):.2f}% apart")
+        apart = "neither coupled" if a == b == 0 else f"{mismatch_pct(a, b):.2f}% apart"
+        print(f"{aggressor} to {first} {a:.3f} fF, to {second} {b:.3f} fF, {apart}")
+
+    # every coupling of the nets asked for
+    for net in args.net:
+        listed = ", ".join(f"{other} {value * 1e15:.3f} fF" for other, value in couplings(pairs, net))
+        print(f"{net} couples to {listed}")
     return 0
 
 
