@@ -5,7 +5,7 @@ import math
 
 import gdstk
 
-from common import DIFF_TAP, LI, LICON, M1, M2, M3, MCON, NSDM, NWELL, PSDM, VIA1, VIA2, Layout, read_bodies, snap, terminals, write
+from common import DIFF_TAP, LABEL, LI, LICON, M1, M2, M3, MCON, NSDM, NWELL, PSDM, VIA1, VIA2, Layout, read_bodies, snap, terminals, write
 
 TRACK_WIDTH = 0.3
 TRACK_PITCH = 0.6
@@ -44,13 +44,14 @@ EXTRACTOR_PAIR = [
 # Each load is split in two series halves, interleaved ABBA between two shorted
 # dummies. The halves of one load meet at their top ends, so both load nodes
 # reach the bottom channel.
+LOAD_BODY = "kr_res_l11p85"
 EXTRACTOR_LOADS = [
-    ("xloadd1", "kr_res_l11p85", {"b": "vdd", "t": "vdd"}, ""),
-    ("xloadp1", "kr_res_l11p85", {"b": "outp", "t": "midp"}, ""),
-    ("xloadn1", "kr_res_l11p85", {"b": "outn", "t": "midn"}, ""),
-    ("xloadn2", "kr_res_l11p85", {"b": "vdd", "t": "midn"}, ""),
-    ("xloadp2", "kr_res_l11p85", {"b": "vdd", "t": "midp"}, ""),
-    ("xloadd2", "kr_res_l11p85", {"b": "vdd", "t": "vdd"}, ""),
+    ("xloadd1", LOAD_BODY, {"b": "vdd", "t": "vdd"}, ""),
+    ("xloadp1", LOAD_BODY, {"b": "outp", "t": "midp"}, ""),
+    ("xloadn1", LOAD_BODY, {"b": "outn", "t": "midn"}, ""),
+    ("xloadn2", LOAD_BODY, {"b": "vdd", "t": "midn"}, ""),
+    ("xloadp2", LOAD_BODY, {"b": "vdd", "t": "midp"}, ""),
+    ("xloadd2", LOAD_BODY, {"b": "vdd", "t": "vdd"}, ""),
 ]
 
 # restorer rows, left to right
@@ -162,6 +163,10 @@ MATCHED = [("outp", "outn"), ("a", "b")]
 
 # Tracks that reach past both columns of a pair, so that both cross them.
 ACROSS = {(3, "low", "vbn"): ("outp", "outn")}
+
+# Inner nets that benches probe. They are named by a text label alone, with no
+# pin, so that the extraction of a planted layout fault keeps their names.
+PROBED = ["outp", "outn"]
 
 # port tracks by channel zone, and the edge each leaves from
 # vbn stays in the lower channels and clk_gated in the top one, so the two never
@@ -427,6 +432,11 @@ def main():
             continue
         x = edge_left if edge == "left" else edge_right - 0.6
         draw.label(M2, net, x + 0.3, ty, x, ty - TRACK_WIDTH / 2, x + 0.6, ty + TRACK_WIDTH / 2)
+
+    # name the probed inner nets on their columns
+    for net in PROBED:
+        ty = min(ty for key, ty in track_y.items() if key[2] == net)
+        top.add(gdstk.Label(net, (snap(COLUMNS[net]), snap(ty)), layer=LABEL[M3][0], texttype=LABEL[M3][1]))
 
     # write the library
     write(library, top, args.out, "core")
