@@ -89,3 +89,75 @@ The clock's couplings depend on the order of a and b in the top channel. The
 net whose track lies higher gets about 0.02 fF more, because its gate stub runs
 longer beside the clock's column. The order with b below a gives the figures
 above.
+
+Bias line
+---------
+
+vbn feeds the tails of the extractor and the restorer, and each net that
+moves when the restorer resolves puts a little charge on it. The line then
+carries one decision into the next. Nets that swing in opposite directions
+(a and b, out_n and rx, outp and outn) must couple to vbn alike, and the
+output stage, whose m and out swing by very different amounts, should not
+couple to it at all.
+
+In the drawing of commit ceccbff, vbn rose at the left edge and ran to the
+tails' gates in the channel below the restorer's nmos row, between the outp
+and outn tracks. The gate stubs of xo2n (out_n), xbinvn, xclampo, xmout (m)
+and xinp crossed it on their way down, and so did the out_n column, all on the
+left of the axis.
+
+vbn now climbs the left edge only to the channel between the load row and the
+restorer, where it runs farthest from the load row and reaches past both the
+outp and the outn column. A short metal3 bridge on the axis takes it up between
+the gates of xinp and xinn to a track of its own nearest the nmos row, which
+holds nothing but the tails' gates. No stub of another net crosses vbn, and a
+vdd shield lies between its lower track and the restorer's channel. m still
+crosses the axis under the bridge, because the gates of xmout and xmdiode both
+face down. The core grows from 36.48 by 94.20 um to 36.48 by 95.41 um.
+
+``make core-match`` prints vbn's couplings pair by pair and in full. The first
+column below is the layout of commit 56939b3 and the second that of commit
+3bf8adc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling to vbn
+     - Before
+     - After
+   * - a, b
+     - 0, 0
+     - 0, 0
+   * - m, out
+     - 0.175, 0 fF
+     - 0.136, 0 fF
+   * - out_n, rx
+     - 0.198, 0 fF
+     - 0.004, 0 fF
+   * - outp, outn
+     - 0.585, 0.630 fF (7.2%)
+     - 0.356, 0.366 fF (2.6%)
+   * - ls_out, baseline
+     - 0.069, 0.058 fF
+     - 0.069, 0.058 fF
+   * - tail_e (extractor), tail_r (restorer)
+     - 1.118, 0.552 fF
+     - 1.118, 0.552 fF
+
+outp and outn now total 19.79 and 19.76 fF (0.16% apart, 1.41% before); a, b
+and the other pairs of the table above are unchanged.
+
+The charge that one resolution puts on vbn is the sum of each coupling times
+its net's swing. At ff_hot out_n and rx swing 1.9 V, m 0.13 V and a and b
+0.36 V, so the sum falls from 0.40 fC (0.38 fC of it through out_n) to
+0.025 fC. Equal couplings to m and out would not cancel, because out swings
+fifteen times as far as m. A trial that turned xmout upside down, so that m
+crossed the axis above the row, brought m to 0.066 fF but gave out 0.018 fF
+and 3.1 fF more wiring, and the decide gap at ss_cold on 1.48 V rose from 1.29
+to 1.45 mV against the 1.67 mV row, so it was not kept.
+
+The tails have no twins. Each follows vbn and the common mode of outp and outn,
+and couples to vbn through the tail units' gate overlap as well as through its
+wiring. Their share of a resolution's charge is below 0.003 fC before the
+change and 0.0003 fC after (doc/notes/core_vbn_coupling.rst), so nothing was
+changed for them.
