@@ -35,7 +35,7 @@ extractor_gain.
      - 2.565
 
 Both columns come from ``signoff run signoff/core.toml -j 2`` at commit
-COMMIT on the extracted core, the clean one from its spec check and the
+a1d73d5 on the extracted core, the clean one from its spec check and the
 faulty one from its faults check.
 
 Effect on the model
