@@ -4,7 +4,7 @@ import argparse
 
 import gdstk
 
-from common import DIFF_TAP, LI, LICON, M1, M2, M3, M4, MCON, NSDM, NWELL, PSDM, VIA1, VIA3, Layout, read_bodies, snap, terminals, write
+from common import DIFF_TAP, LI, LICON, M1, M2, M3, MCON, NSDM, NWELL, PSDM, VIA1, Layout, read_bodies, snap, terminals, write
 
 TRACK_WIDTH = 0.3
 TRACK_PITCH = 0.6
@@ -37,18 +37,6 @@ ABOVE = ["bias_n", "bias_en"]
 TIE_NET = {"ptap": "vss", "ntap": "vdd"}
 
 PORTS = {"vbn": "left", "iref": "left", "vss": "left", "vdd": "right", "bias_en": "right"}
-
-# Decoupling capacitor above the upper channel. Its top plate takes vbn from a
-# metal3 column at the left edge, which rises from the vbn track and crosses no
-# other track. The column stands 1.8 um off the plate, because Magic keeps
-# unrelated metal3 1.34 um from a MiM plate (capm.11). The bottom plate meets
-# a vss column beyond the bias_n column.
-CAP_BODY = "kr_mim_w20_l20"
-CAP_GAP = 1.5
-VBN_COLUMN_X = -0.5
-CAP_LEFT = VBN_COLUMN_X + 1.8
-STRAP_HALF = 2.0
-
 
 def shifted(box, dx, dy):
     (x0, y0), (x1, y1) = box
@@ -171,28 +159,8 @@ def main():
     column_x = snap(right_ring + 0.8)
     for side in ("below", "above"):
         reach[(side, "bias_n")].append(column_x)
-    vss_column_x = snap(column_x + 1.0)
-    reach[("below", "vss")].append(vss_column_x)
-
-    # decoupling capacitor, its plates and their columns
-    cap = bodies[CAP_BODY]
-    (cx0, cy0), (cx1, cy1) = cap.bounding_box()
-    cap_bottom = snap(track_y[("above", ABOVE[-1])] + TRACK_WIDTH / 2 + CAP_GAP)
-    cap_origin = (snap(CAP_LEFT - cx0), snap(cap_bottom - cy0))
-    top.add(gdstk.Reference(cap, cap_origin))
-    centre_y = snap(cap_origin[1] + (cy0 + cy1) / 2)
-    vbn_y = track_y[("below", "vbn")]
-    draw.via2(VBN_COLUMN_X, vbn_y)
-    draw.rect(M3, VBN_COLUMN_X - COLUMN_WIDTH / 2, vbn_y - 0.2, VBN_COLUMN_X + COLUMN_WIDTH / 2, centre_y + STRAP_HALF)
-    draw.rect(M4, VBN_COLUMN_X - 0.2, centre_y - STRAP_HALF, CAP_LEFT + 2.0, centre_y + STRAP_HALF)
-    draw.cuts(VIA3, 0.2, 0.2, VBN_COLUMN_X - 0.2, centre_y - STRAP_HALF, VBN_COLUMN_X + 0.2, centre_y + STRAP_HALF)
-    vss_y = track_y[("below", "vss")]
-    draw.via2(vss_column_x, vss_y)
-    draw.rect(M3, vss_column_x - COLUMN_WIDTH / 2, vss_y - 0.2, vss_column_x + COLUMN_WIDTH / 2, cap_bottom + 0.5)
-    print(f"bias_mirror: placed the decoupling capacitor, {cx1 - cx0:.2f} x {cy1 - cy0:.2f} um")
-
     edge_left = -EDGE
-    edge_right = snap(max(vss_column_x, cap_origin[0] + cx1) + EDGE)
+    edge_right = snap(column_x + EDGE)
 
     # metal2 tracks, reaching the column and the port edges
     for (side, net), ty in track_y.items():

@@ -10,17 +10,19 @@ vrail vdd 0 {vdd}
 vgnd vss 0 0
 von on vss 1
 ven bias_en vss pwl(0 {vdd} 1u {vdd} 1.01u 0)
+vpre precharge vss pwl(0 0 1u 0 1.01u {vdd})
 vlow low vss 0
 xref vdd iref vss on reference
 xbias vdd vss iref bias_en vbn bias_mirror
 
-* Every block on vbn as in the macro, with the tracker idle and the restorer
-* clock held low as the clock gate holds it in power-down. The level shifter's
-* two sinks return through vsink, which meters the mirrored unit current with
-* no extra load on vbn.
+* Every block on vbn as in the macro, with the restorer clock held low as the
+* clock gate holds it in power-down. Precharge rises as bias_en falls, as the
+* sequencer drives it on power-down entry, so the level shifter's filter
+* discharges through vbn's clamp. The level shifter's two sinks return through
+* vsink, which meters the mirrored unit current with no extra load on vbn.
 vsink vss sink_vss 0
-xshift vdd sink_vss vbn low bias_en ls_out level_shifter
-xtrack vdd vss ls_out baseline low low baseline_tracker
+xshift vdd sink_vss vbn precharge bias_en ls_out level_shifter
+xtrack vdd vss ls_out baseline precharge low baseline_tracker
 xcore vdd vss ls_out baseline vbn low bias_en rx core
 
 * estimated wire loads, as in the macro
@@ -29,6 +31,7 @@ cwls ls_out vss 20f
 cwbase baseline vss 15f
 cwrx rx vss 10f
 cwbias bias_en vss 20f
+cwpre precharge vss 10f
 
 * Sink currents are averaged over a window, because a single time point carries
 * the integration's ringing of the junction charge, a few nA either way. The
