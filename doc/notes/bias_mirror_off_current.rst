@@ -19,3 +19,11 @@ It is nearly equal at every corner, which points to the charging of the sinks'
 drain junctions rather than to channel leakage, because ls_out is still rising 1
 us after power-down. The bias line itself, vbn_off_mv, is a node voltage and was
 never affected.
+
+The level shifter now clamps ls_out to the rail in power-down, and the bench
+raises precharge as bias_en falls, as the sequence does. ls_out then reaches
+the rail within tens of nanoseconds, and the off current reads 0.0021, 0.0016
+and 0.020 nA a unit at tt, ss_cold and ff_hot (``signoff run
+signoff/bias_mirror.toml -j 2`` at commit 6aee5af, extracted mirror). The
+drain junctions are charged before the window opens, which bears out the
+reading above.

@@ -12,3 +12,10 @@ loads. With the restorer's hold current gone from vbn, the gain at 20 MHz is
 0.942 to 0.953 at the three corners and 0.949 at ss_cold on 1.48 V (signoff sim
 of the level shifter bench at commit bc4c63d, schematic). Row
 ls_gain_20mhz_low holds the low-rail case.
+
+The sinks now take vbn through a filter of their own, so vbn's response to
+the rail no longer reaches their gates at 20 MHz. The schematic gain at
+20 MHz is 0.955 to 0.966 at the three corners and 0.964 at ss_cold on 1.48 V
+(``signoff sim signoff/level_shifter.toml level_shifter --schematic`` at
+commit 6aee5af). The note on the level shifter's bias filter gives the
+extracted figures.
