@@ -61,7 +61,7 @@ let ls_drift_mv = (ls_final - ls_before)*1000
 
 * power-down entry: the clamp takes ls_out to the rail
 let near_rail = v(vdd) - v(ls_out)
-meas tran clamp_at when near_rail=0.01 fall=1 from=2.5u
+meas tran clamp_at when near_rail=0.01 fall=last from=2.5u
 let ls_clamp_ns = (clamp_at - 2.501u)*1e9
 meas tran vbn_ls_off find v(xshift.vbn_ls) at=3u
 let vbn_ls_off_mv = vbn_ls_off*1000

@@ -184,6 +184,15 @@ clamp took 61 ns at ss_cold and 82 ns on the 1.48 V rail, and 2 um took 36 and
 48 ns (same decks, clamp edited in the extraction). The drawn 3 um takes 28
 and 37 ns.
 
+The sequencer of commit 6aee5af still drives precharge low in power-down.
+With precharge held low from the release on in the same decks, the bypass
+stays open at entry and vbn_ls decays through the filter, so the sinks turn
+off over about 0.2 us. The clamp still takes ls_out to within 10 mV of the
+rail in 16 ns at ss_cold on 1.48 V and 8 ns at tt, but the tracker's
+capacitor, cut off from ls_out by its precharge switch, then recharges through
+the tracker's resistor for microseconds. Holding precharge high in power-down
+removes that, as the table above shows.
+
 In power-down the level shifter draws 0.05 nA at ff_hot: the clamp and the
 load carry no current with ls_out at the rail, and the bypass, the filter and
 the sinks' gates sit at 0 V. The power-down bench reads 174.5 nA at ff_hot
