@@ -189,7 +189,7 @@ With precharge held low from the release on in the same decks, the bypass
 stays open at entry and vbn_ls decays through the filter, so the sinks turn
 off over about 0.2 us. The clamp still takes ls_out to within 10 mV of the
 rail in 16 ns at ss_cold on 1.48 V and 8 ns at tt, but the tracker's
-capacitor, cut off from ls_out by its precharge switch, then recharges through
+capacitor, with its precharge switch open, then recharges from ls_out through
 the tracker's resistor for microseconds. Holding precharge high in power-down
 removes that, as the table above shows.
 
