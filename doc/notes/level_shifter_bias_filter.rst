@@ -50,9 +50,11 @@ In active operation the bypass is open and the sinks see vbn through the
 filter. Its corner, read from vbn to ls_out, is 0.79 to 1.13 MHz at the three
 corners and 1.29 MHz at the ss, -40 C, low-passives crossing, so vbn reaches
 ls_out at 20 MHz with a gain of 0.008 to 0.024. A plain copy of vbn reads
-1.37. The clamp is off and leaks 3.7 nA into ls_out at ff_hot, 15 pA at tt
-and under 1 pA at ss_cold (an operating point on the schematic with a meter in
-series with the clamp), against the load's 10 uA. The gain from the rail is
+1.37 at tt (see the note on the kickback). The clamp is off and leaks 3.7 nA
+into ls_out at ff_hot, 15 pA at tt and under 1 pA at ss_cold, against the
+load's 10 uA. These are operating points on copies of the schematic decks of
+``signoff sim signoff/level_shifter.toml level_shifter --schematic`` at
+commit 6aee5af, with a meter in series with the clamp. The gain from the rail is
 0.950 to 0.962, above the 0.941 to 0.950 of the level shifter without the
 filter, because the sinks' gates no longer follow vbn's own response to the
 rail. On a copy of the ff_hot schematic deck of ``signoff sim
@@ -143,10 +145,11 @@ spike of 17 mV on ls_out at the same edge at ff_hot, which dies within 5 ns.
 The figure is read after it.
 
 The bypass's width sets both the settling on the low rail and the step at
-release. The first cut's 0.42 um left vbn_ls 1.5 mV short at the release at
-ss_cold on 1.48 V, and ls_out 3.7 mV off its final level. The widths below
-are copies of the two runs' decks of the table above with the bypass edited
-in the extraction.
+release. The first cut's 1 um moved ls_out by 2.4 mV at the release at
+ff_hot. The narrowest device, 0.42 um, tried next, left vbn_ls 1.5 mV short at
+the release at ss_cold on 1.48 V, and ls_out 3.7 mV off its final level. The
+widths below are copies of the two runs' decks of the table above with the
+bypass edited in the extraction.
 
 .. list-table::
    :header-rows: 1
