@@ -202,11 +202,12 @@ the sinks' gates sit at 0 V. The power-down bench reads 174.5 nA at ff_hot
 (``signoff run signoff/kea_rail.toml -j 2`` at commit 6aee5af, the four
 blocks extracted). With meters on each block's supply in a copy of that deck,
 the core draws 181.4 nA, the tracker 0.02 nA, the level shifter 0.05 nA and
-the mirror 0.01 nA; the copy reads 181.5 nA in all, because the meters alter
-the time steps. That bench drives precharge low in power-down, from the
-sequencer of the same commit. Held high instead, the tracker's precharge
-inverter has its pfet off across the whole rail and leaks 48.5 nA at ff_hot,
-so the copy reads 230.0 nA, above the 200 nA row.
+the mirror 0.01 nA. The copy reads 181.5 nA in all, 7 nA more than the bench,
+with no change but the meters and the saved currents. That bench drives
+precharge low in power-down, from the sequencer of the same commit. Held high
+instead, the tracker's precharge inverter has its pfet off across the whole
+rail, and the tracker draws 48.5 nA at ff_hot (6.5 nA with that pfet at half
+its width), so the copy reads 230.0 nA, above the 200 nA row.
 
 Noise
 -----
