@@ -4,7 +4,7 @@ import argparse
 
 import gdstk
 
-from common import DIFF_TAP, LI, LICON, M1, M2, M3, M4, MCON, NSDM, NWELL, PSDM, VIA1, VIA2, VIA3, Layout, read_bodies, snap, terminals, write
+from common import M1, M2, M3, M4, MCON, NWELL, VIA1, VIA2, VIA3, Layout, read_bodies, snap, terminals, write
 
 TRACK_WIDTH = 0.3
 STUB_WIDTH = 0.29
@@ -60,29 +60,15 @@ EDGE_RIGHT = 52.0
 
 
 def tap(draw, kind, x0, y0, x1, y1, metal=True):
-    """Substrate or well tie in local interconnect, strapped in metal1 along its length."""
-    draw.rect(DIFF_TAP, x0, y0, x1, y1)
-    draw.rect(PSDM if kind == "ptap" else NSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-    draw.rect(LI, x0, y0, x1, y1)
-    along_x = x1 - x0 > y1 - y0
-    if along_x:
-        draw.cuts(LICON, 0.17, 0.17, x0 + 0.12, y0, x1 - 0.12, y1)
-    else:
-        draw.cuts(LICON, 0.17, 0.17, x0, y0 + 0.12, x1, y1 - 0.12)
+    """Substrate or well tie, strapped in metal1 along its length."""
+    draw.tap(kind, x0, y0, x1, y1)
     if not metal:
         return
-    if along_x:
+    if x1 - x0 > y1 - y0:
         draw.cuts(MCON, 0.17, 0.19, x0 + 0.06, y0, x1 - 0.06, y1)
     else:
         draw.cuts(MCON, 0.17, 0.19, x0, y0 + 0.06, x1, y1 - 0.06)
     draw.rect(M1, x0, y0, x1, y1)
-
-
-def bar_stack(draw, bar, y0, y1):
-    """Join a metal1 strip to a metal3 bar."""
-    draw.cuts(VIA1, 0.15, 0.17, bar + 0.2, y0 + 0.06, bar + BAR_WIDTH - 0.2, y1 - 0.06)
-    draw.rect(M2, bar + 0.1, y0, bar + BAR_WIDTH - 0.1, y1)
-    draw.cuts(VIA2, 0.2, 0.2, bar + 0.2, y0, bar + BAR_WIDTH - 0.2, y1)
 
 
 def main():
@@ -228,11 +214,11 @@ def main():
         ntap_y = sorted((y_at(NTAP_DEPTH), y_at(NTAP_DEPTH - TAP_WIDTH)))
         tap(draw, "ntap", well_x0 + 0.245, ntap_y[0], well_x1 - 0.3, ntap_y[1])
         draw.rect(M1, well_x1 - 0.4, ntap_y[0], VDD_BAR + BAR_WIDTH - 0.1, ntap_y[1])
-        bar_stack(draw, VDD_BAR, *ntap_y)
+        draw.bar_stack(VDD_BAR, VDD_BAR + BAR_WIDTH, *ntap_y, metal1=False)
         ptap_y = sorted((y_at(PTAP_DEPTH), y_at(PTAP_DEPTH - TAP_WIDTH)))
         tap(draw, "ptap", right + TAP_WIDTH, ptap_y[0], VSS_BAR - 0.5, ptap_y[1])
         draw.rect(M1, VSS_BAR - 0.6, ptap_y[0], VSS_BAR + BAR_WIDTH - 0.1, ptap_y[1])
-        bar_stack(draw, VSS_BAR, *ptap_y)
+        draw.bar_stack(VSS_BAR, VSS_BAR + BAR_WIDTH, *ptap_y, metal1=False)
         print(f"baseline_tracker: placed the {nets['ctl']} switch, {len(CLUSTER)} bodies")
 
     # baseline column, and its strap onto the capacitor's top plate

@@ -4,7 +4,7 @@ import argparse
 
 import gdstk
 
-from common import DIFF_TAP, LI, LICON, M1, M2, M3, MCON, NSDM, NWELL, PSDM, VIA1, Layout, read_bodies, snap, terminals, write
+from common import M1, M2, M3, MCON, NWELL, Layout, read_bodies, snap, terminals, write
 
 TRACK_WIDTH = 0.3
 TRACK_PITCH = 0.6
@@ -67,17 +67,10 @@ def ring(draw, kind, xs, y0, y1):
     """Tap ring round each body of one region, with licon along every side."""
     left = xs[0]
     right = xs[-1] + TAP_WIDTH
-    implant = PSDM if kind == "ptap" else NSDM
-    sides = [(left, bottom, right, bottom + TAP_WIDTH) for bottom in (y0, y1 - TAP_WIDTH)]
-    sides += [(x, y0, x + TAP_WIDTH, y1) for x in xs]
-    for x0, b0, x1, b1 in sides:
-        draw.rect(DIFF_TAP, x0, b0, x1, b1)
-        draw.rect(LI, x0, b0, x1, b1)
-        draw.rect(implant, x0 - 0.125, b0 - 0.125, x1 + 0.125, b1 + 0.125)
-    for x0, b0, x1, b1 in sides[:2]:
-        draw.cuts(LICON, 0.17, 0.17, x0 + 0.12, b0, x1 - 0.12, b1)
-    for x0, b0, x1, b1 in sides[2:]:
-        draw.cuts(LICON, 0.17, 0.17, x0, b0 + TAP_WIDTH + 0.05, x1, b1 - TAP_WIDTH - 0.05)
+    for bottom in (y0, y1 - TAP_WIDTH):
+        draw.tap(kind, left, bottom, right, bottom + TAP_WIDTH)
+    for x in xs:
+        draw.tap(kind, x, y0, x + TAP_WIDTH, y1, inset=TAP_WIDTH + 0.05)
     if kind == "ntap":
         draw.rect(NWELL, left - 0.4, y0 - 0.4, right + 0.4, y1 + 0.4)
 

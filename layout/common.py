@@ -57,6 +57,26 @@ class Layout:
     def via2(self, x, y):
         self.rect(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
+    def tap(self, kind, x0, y0, x1, y1, inset=0.12):
+        """Substrate (ptap) or well (ntap) tie in local interconnect, contacted along its length."""
+        self.rect(DIFF_TAP, x0, y0, x1, y1)
+        self.rect(PSDM if kind == "ptap" else NSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+        self.rect(LI, x0, y0, x1, y1)
+        if x1 - x0 > y1 - y0:
+            self.cuts(LICON, 0.17, 0.17, x0 + inset, y0, x1 - inset, y1)
+        else:
+            self.cuts(LICON, 0.17, 0.17, x0, y0 + inset, x1, y1 - inset)
+
+    def bar_stack(self, x0, x1, y0, y1, metal1=True, metal2=True):
+        """Join a strip to the metal3 supply bar between x0 and x1, from local interconnect or metal1 up."""
+        if metal1:
+            self.cuts(MCON, 0.17, 0.19, x0 + 0.2, y0, x1 - 0.2, y1)
+            self.rect(M1, x0 + 0.1, y0, x1 - 0.1, y1)
+        self.cuts(VIA1, 0.15, 0.17, x0 + 0.2, y0 + 0.06, x1 - 0.2, y1 - 0.06)
+        if metal2:
+            self.rect(M2, x0 + 0.1, y0, x1 - 0.1, y1)
+        self.cuts(VIA2, 0.2, 0.2, x0 + 0.2, y0, x1 - 0.2, y1)
+
     def label(self, layer, text, x, y, x0, y0, x1, y1):
         self.rect(PIN[layer], x0, y0, x1, y1)
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))

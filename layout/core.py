@@ -5,7 +5,7 @@ import math
 
 import gdstk
 
-from common import DIFF_TAP, LABEL, LI, LICON, M1, M2, M3, MCON, NSDM, NWELL, PSDM, VIA1, VIA2, Layout, read_bodies, snap, terminals, write
+from common import LABEL, M1, M2, M3, MCON, NWELL, VIA2, Layout, read_bodies, snap, terminals, write
 
 TRACK_WIDTH = 0.3
 TRACK_PITCH = 0.6
@@ -343,7 +343,7 @@ def main():
     edges = sorted((y0, y1) for (_, y0, _, y1), _ in strips if ring_y[0] <= y0 and y1 <= ring_y[1])
     for (_, below), (above, _) in zip(edges, edges[1:]):
         for side in (-1, 1):
-            ptap(draw, side * half - TAP_HEIGHT / 2, below, side * half + TAP_HEIGHT / 2, above)
+            draw.tap("ptap", side * half - TAP_HEIGHT / 2, below, side * half + TAP_HEIGHT / 2, above)
 
     # metal1 stubs from pads to their tracks
     reach = {}
@@ -442,17 +442,6 @@ def main():
     write(library, top, args.out, "core")
 
 
-def ptap(draw, x0, y0, x1, y1, implant=PSDM):
-    """Substrate or well tap in local interconnect, with contacts along it."""
-    draw.rect(DIFF_TAP, x0, y0, x1, y1)
-    draw.rect(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-    if x1 - x0 > y1 - y0:
-        draw.cuts(LICON, 0.17, 0.17, x0 + 0.12, y0, x1 - 0.12, y1)
-    else:
-        draw.cuts(LICON, 0.17, 0.17, x0, y0 + 0.12, x1, y1 - 0.12)
-    draw.rect(LI, x0, y0, x1, y1)
-
-
 def tie_along(draw, kind, x0, y0, x1, y1, blocked, bar):
     """Strap a strip in metal2 from its bar, joined to it wherever no stub crosses."""
     reach = 0.145 + 0.14 + STUB_WIDTH / 2
@@ -480,13 +469,9 @@ def strip(draw, kind, y, bar_left, bar_right):
         x0, x1 = bar_left[1] + 1.0, bar_right[1] - 0.2
         draw.rect(NWELL, x0 - 0.5, y - 0.5, x1 + 0.5, y + TAP_HEIGHT + 0.5)
     y1 = y + TAP_HEIGHT
-    ptap(draw, x0, y, x1, y1, PSDM if kind == "ptap" else NSDM)
+    draw.tap(kind, x0, y, x1, y1)
     bar = bar_left if kind == "ptap" else bar_right
-    draw.cuts(MCON, 0.17, 0.19, bar[0] + 0.2, y, bar[1] - 0.2, y1)
-    draw.rect(M1, bar[0] + 0.1, y, bar[1] - 0.1, y1)
-    draw.cuts(VIA1, 0.15, 0.17, bar[0] + 0.2, y + 0.06, bar[1] - 0.2, y1 - 0.06)
-    draw.rect(M2, bar[0] + 0.1, y, bar[1] - 0.1, y1)
-    draw.cuts(VIA2, 0.2, 0.2, bar[0] + 0.2, y, bar[1] - 0.2, y1)
+    draw.bar_stack(bar[0], bar[1], y, y1)
     return x0, y, x1, y1
 
 

@@ -5,7 +5,7 @@ import math
 
 import gdstk
 
-from common import DIFF_TAP, LI, LICON, M1, M2, M3, M4, MCON, NSDM, NWELL, PSDM, VIA1, VIA2, VIA3, Layout, read_bodies, snap, terminals, write
+from common import M1, M2, M3, M4, MCON, NWELL, VIA3, Layout, read_bodies, snap, terminals, write
 
 TRACK_WIDTH = 0.3
 STUB_WIDTH = 0.29
@@ -97,30 +97,12 @@ def width(body):
     return x1 - x0
 
 
-def tap_strip(draw, kind, x0, x1, y):
-    """Tap diffusion in local interconnect along a row."""
-    y1 = y + TAP_HEIGHT
-    draw.rect(DIFF_TAP, x0, y, x1, y1)
-    draw.rect(PSDM if kind == "ptap" else NSDM, x0 - 0.125, y - 0.125, x1 + 0.125, y1 + 0.125)
-    draw.cuts(LICON, 0.17, 0.17, x0 + 0.12, y, x1 - 0.12, y1)
-    draw.rect(LI, x0, y, x1, y1)
-
-
 def tie(draw, x, y):
     """Tie a tap strip to the metal2 track above it at one point."""
     centre = y + TAP_HEIGHT / 2
     draw.rect(M1, x - STUB_WIDTH / 2, y, x + STUB_WIDTH / 2, y + TAP_HEIGHT)
     draw.rect(MCON, x - 0.085, centre - 0.085, x + 0.085, centre + 0.085)
     draw.via1(x, centre)
-
-
-def bar_stack(draw, bar, y):
-    """Join a tap strip and its track to a supply bar."""
-    y1 = y + TAP_HEIGHT
-    draw.cuts(MCON, 0.17, 0.19, bar[0] + 0.2, y, bar[1] - 0.2, y1)
-    draw.rect(M1, bar[0] + 0.1, y, bar[1] - 0.1, y1)
-    draw.cuts(VIA1, 0.15, 0.17, bar[0] + 0.2, y + 0.06, bar[1] - 0.2, y1 - 0.06)
-    draw.cuts(VIA2, 0.2, 0.2, bar[0] + 0.2, y, bar[1] - 0.2, y1)
 
 
 def landing(draw, x, y, top):
@@ -249,9 +231,9 @@ def main():
     draw.rect(M2, min(filtered_xs) - 0.3, FILTERED_Y - TRACK_WIDTH / 2, side_x + 0.2, FILTERED_Y + TRACK_WIDTH / 2)
 
     # substrate strip above the sinks, tied at each source
-    tap_strip(draw, "ptap", bar_left[0] + 0.2, row_right, ptap_y)
+    draw.tap("ptap", bar_left[0] + 0.2, ptap_y, row_right, ptap_y + TAP_HEIGHT)
     draw.rect(M2, bar_left[0] + 0.1, ptap_y, row_right, ptap_y + TAP_HEIGHT)
-    bar_stack(draw, bar_left, ptap_y)
+    draw.bar_stack(bar_left[0], bar_left[1], ptap_y, ptap_y + TAP_HEIGHT, metal2=False)
     for placed in sink_pads:
         x0, y0, x1, y1 = placed[SOURCE]
         x = (x0 + x1) / 2
@@ -291,9 +273,9 @@ def main():
 
     # well strip above the load and clamp, tied at each source
     ntap_left = row_left + 0.3
-    tap_strip(draw, "ntap", ntap_left, bar_right[1] - 0.3, ntap_y)
+    draw.tap("ntap", ntap_left, ntap_y, bar_right[1] - 0.3, ntap_y + TAP_HEIGHT)
     draw.rect(M2, ntap_left, ntap_y, bar_right[1] - 0.1, ntap_y + TAP_HEIGHT)
-    bar_stack(draw, bar_right, ntap_y)
+    draw.bar_stack(bar_right[0], bar_right[1], ntap_y, ntap_y + TAP_HEIGHT, metal2=False)
     for placed in load_pads + [{SOURCE: clamp_pads["r"]}]:
         x0, y0, x1, y1 = placed[SOURCE]
         x = (x0 + x1) / 2
