@@ -5,7 +5,7 @@ CROSSINGS_DIR    := $(BUILD)/crossings
 CROSSINGS_JOBS   ?= 4
 
 # benches and the corner and rail of each crossing
-CROSSINGS_BLOCKS   := bias_mirror level_shifter extractor restorer tracker headroom disturb powerdown
+CROSSINGS_BLOCKS   := bias_mirror level_shifter extractor restorer tracker headroom disturb powerdown powerdown_entry wake
 CROSSINGS_BLOCK_AT := ff_hot_low:1.7 ff_hot_low:1.48 ss_hot:1.48 ss_cold_passives_low:1.7 ff_hot_passives_high:1.9
 CROSSINGS_LINK_AT  := ff_hot_low:1.7 ss_hot:1.7 ss_cold_passives_low:1.7 ff_hot_passives_high:1.9
 CROSSINGS_SAMPLES  := 10
