@@ -39,8 +39,10 @@ The level shifter's sinks now take vbn through a low-pass of their own (six
 capacitor). Precharge closes a bypass across the filter, so the filtered line
 follows vbn through power-down and the wake-up, and holds it once the track
 phase begins. The note on the level shifter's bias filter gives the sizes and
-their figures. The core's one-sided couplings to vbn are being made equal in
-the core's own layout, and the 0.8 pF capacitor is gone from the bias mirror.
+their figures. The core's couplings to vbn were made nearly equal in the
+core's own layout, so that a resolution puts 0.025 fC on vbn where it put
+0.40 fC (the note on the restorer's resolutions on the bias line), and the
+0.8 pF capacitor is gone from the bias mirror.
 
 From vbn to ls_out the level shifter now has a corner of 0.79 to 1.13 MHz
 and a gain at 20 MHz of 0.008 to 0.022, against 1.37 at 20 MHz for a plain
@@ -113,3 +115,8 @@ without). The capacitor is therefore removed.
 
 The power-down bench still reads 174.5 nA at ff_hot and the wake bench
 1.5715 us at every corner, with no error after ready (same sign-off run).
+
+With the core's couplings made equal as well (the merge of both changes,
+commit cf3e442, ``signoff sim signoff/kea_rail.toml disturb``, four blocks
+extracted), the disturb bench reads 0.114 mV at tt, 0.096 mV at ss_cold and
+0.142 mV at ff_hot.
