@@ -363,3 +363,128 @@ analog blocks from their extractions.
        from about 2 us after enable falls.
      - Not covered by a row. The figures are the review's; no bench of the
        project enters power-down from active, and none was run for it.
+
+Review of the four drawn blocks
+-------------------------------
+
+With the level shifter, the tracker and the bias mirror drawn, two designers
+read the new layouts, their extractions and the link's inner nodes at ss_cold
+and ff_hot, and entered power-down from active operation, and a reader
+traced the records. They found five faults (F2 to F6), a gap in the pending
+list (F1) and stale records (F7). The wake-up was also brought within 1 us of
+enable in the same round. A figure below names the run that made it, and the
+notes named give the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The specification names the address-match correlator as later work,
+       yet signoff/pending was empty and the README said that nothing was
+       open.
+     - minor
+     - signoff/pending lists the correlator under the key ``correlator``,
+       which names no check, until it is built. The README says what the
+       list holds.
+     - ``.ci/run`` prints the list.
+   * - F2
+     - Once the tracker's planted fault moved into its layout, only the
+       restorer's hold diodes remained as a planted circuit fault, and no
+       planted fault moved a figure that the model takes.
+     - moderate
+     - A second circuit fault, tests/faults/core_short_load.patch: each
+       extractor load segment written and drawn 5.925 um instead of 11.85 um,
+       so LVS still matches. It halves the extractor's gain, which the model
+       takes (5.247 to 2.903 at tt), and moves the model's smallest step by
+       1.48 mV at tt (the note on the short-load fault).
+     - Row core_extractor_gain (at least 4) in the core's configuration, on
+       a new bench of the extracted core, tb/core_gain.sp. The fault's entry
+       rebuilds the layout and the row catches it at every corner.
+   * - F3
+     - The schematics gave res_high_po with w=0.35 where extraction gives
+       res_high_po_0p35, and the extractor's loads as one 23.7 um segment
+       where two 11.85 um segments are drawn.
+     - moderate
+     - Every schematic writes res_high_po_0p35 as extracted, and the
+       extractor writes its two segments (25.5 kOhm at tt against 24.5 kOhm
+       for one). In the combined library that the sign-off loads the two
+       spellings give one resistor, 119.36 kOhm for l = 119 um at tt. The
+       review's 132.1 against 116.6 kOhm come from the PDK's other ngspice
+       library, which the datasheet now mentions (notes on the resistor
+       model and the extractor's load model).
+     - LVS of every drawn block, and row extractor_gain, whose bench runs
+       the extractor's schematic.
+   * - F4
+     - The 0.8 pF on vbn covered the restorer's kick instead of curing it.
+       Each resolution reached vbn through couplings on one side of the
+       restorer (out_n 0.198 fF, m 0.175 fF), and the level shifter's sinks
+       passed vbn to ls_out at a gain near 1.1 while the baseline stayed.
+     - moderate
+     - The level shifter's sinks take vbn through a low-pass of their own
+       (304 kOhm and 0.46 pF at tt, corner 0.79 to 1.13 MHz), bypassed by
+       precharge. vbn's couplings in the core were rewired, so that a
+       resolution puts 0.025 fC on vbn where it put 0.40 fC (out_n 0.004 fF,
+       m 0.136 fF, rx and out none). The 0.8 pF is removed. The disturb
+       bench reads 0.142 mV at ff_hot, where it read 0.688 mV with the
+       capacitor (notes on the restorer's kickback and on vbn's couplings in
+       the core).
+     - Rows ls_disturb_mv at every corner, and ls_vbn_gain_20mhz (at most
+       0.1) and ls_filter_corner_mhz (at most 2 MHz) in the level shifter's
+       configuration. ``make core-match`` prints vbn's couplings.
+   * - F5
+     - Entering power-down from active at ff_hot, the vdd pin stayed above
+       200 nA for about 3.7 us, because ls_out and the tracker's capacitor
+       recharged through the diode load. No bench entered power-down from
+       active.
+     - moderate
+     - A pfet clamps ls_out to the rail while bias_en is low, and the
+       sequencer holds precharge high in power-down, so the tracker's switch
+       ties the baseline to it. The tracker's inverter pfets went from 0.15
+       to 0.35 um, because the precharge inverter's leaked 44.8 nA at ff_hot
+       once precharge stayed high (the note on the power-down entry).
+     - Row entry_na (at most 200 nA at every corner) on the new bench
+       powerdown_entry, and row ls_clamp_ns in the level shifter's
+       configuration.
+   * - F6
+     - Magic counted the metal4 over the tracker's MiM plate as 79 fF to the
+       bottom plate, which the model already holds. Without it tau was
+       0.496 us at the slow, cold, low-passives crossing, and neither
+       crossing was a row.
+     - moderate
+     - The plate's metal4 is a contact strip (68.7 of the 79 fF gone), and
+       the segments are 123.8 um, which puts both crossings 2.9% inside the
+       row (0.515 and 0.971 us on the extraction). The level shifter's new
+       MiM is drawn the same way (the note on the tracker's re-centring).
+     - Rows tau_passives_low_us and tau_passives_high_us at two corners of
+       the tracker's configuration, ss_cold_passives_low on 1.7 V and
+       ff_hot_passives_high on 1.9 V, beside tau_us at the three corners.
+   * - F7
+     - The layout plot showed old drawings, the README counted the offset
+       bench among those with every block extracted (it has no tracker), and
+       the level shifter's note gave figures from an uncommitted tree. E1
+       and E2 had no design note.
+     - minor
+     - The plot is drawn again from the blocks' GDS, the README's sentence
+       is corrected, the level shifter's notes name their runs, and E1 and
+       E2 have notes (the model bench's co-simulator path and its window).
+     - The records, with the run each figure names.
+   * - W1
+     - The wake-up took 1.572 us: a count of 28 cycles, a 200 ns bias phase
+       set by the 0.8 pF, and ready rising 3.4 ns after a bit boundary, which
+       lost a whole bit.
+     - minor
+     - bias_en follows enable at once, precharge holds from power-down
+       through the synchronising cycles, the counts are 4 cycles of
+       precharge, 9 of track and 1 to settle, and ready rises on the falling
+       edge before the boundary it vouches for. The first valid bit comes
+       0.922 us after enable at every corner (the note on the one-microsecond
+       wake-up).
+     - Rows wake_fast_us and wake_drooped_fast_us (at most 1.0 us) beside
+       the specification's 2 us rows; the sequencer's testbench checks ready
+       at the falling edge.
