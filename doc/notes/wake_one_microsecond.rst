@@ -42,8 +42,8 @@ kickback). Precharge is high in power-down and stays high until tracking
 starts, so the tracker's capacitor and ls_out slew down together from the
 rail as soon as the sinks conduct. Ready is a flip-flop on the falling clock
 edge, so it rises half a cycle before the boundary of the first half-symbol
-that it vouches for. Enable to ready is then 2 + 4 + 9 + 1 cycles less half a
-cycle after the first counted edge.
+that it vouches for. The sequencer counts 2 + 4 + 9 + 1 clock edges in all, and
+ready rises half a period before the last, 14.5 periods after the first.
 
 The slowest phase of enable was found by a sweep on copies of the tt deck of
 ``signoff sim signoff/kea_rail.toml wake`` at commit 1a3ee7e (four blocks

@@ -10,8 +10,9 @@ tracker low-pass filters that copy, and an lvt differential pair compares the
 copy with its own average. A differential Schmitt restorer turns the result
 into logic. Its hysteresis is narrow while the 20 MHz half-symbol clock is high
 and a half-symbol is decided, and wide while the clock is low and the output is
-held. A bias mirror feeds every block from an outside 5 uA reference, and a
-SystemVerilog sequencer brings the chain up in a fixed number of clock cycles.
+held. A bias mirror feeds every block from an outside 5 uA reference, the level
+shifter through a low-pass of its own, and a SystemVerilog sequencer brings
+the chain up in a fixed number of clock cycles, within 1 us of enable.
 
 ```
  vdd ─┬─────────────────────────────────────────────────────┐
@@ -40,92 +41,105 @@ from it passes a kit buffer inside the macro before it reaches an analog block.
 The datasheet (doc/datasheet.md) gives every figure at the three corners, with
 the pins, the operating conditions, the wake-up sequence and the error-rate
 curves. All four analog blocks are drawn: the bias mirror, the level shifter,
-the baseline tracker, and the extractor and restorer as one core. Every macro
-bench (link, wake, wake_drooped, powerdown, offset, tracker, disturb and
-model) simulates all four from their extracted netlists, and so does the
-bias_mirror bench. The level_shifter, extractor, restorer and headroom benches
+the baseline tracker, and the extractor and restorer as one core. The link,
+wake, wake_drooped, powerdown, powerdown_entry, tracker, disturb, model and
+bias_mirror benches simulate all four from their extracted netlists. The
+offset bench simulates the extracted bias mirror, level shifter and core, and
+has no tracker. The level_shifter, extractor, restorer and headroom benches
 simulate the extracted bias mirror, level shifter and tracker, with the
 extractor and restorer schematics that they include themselves. The kit's
-logic cells (buffers, clock gate, and the synthesised sequencer of the
+logic cells (buffers, clock gates, and the synthesised sequencer of the
 power-down bench) are their SPICE netlists. The macro is not assembled: the
 nets between the blocks carry estimated wire loads (spice/kea_rail.spice).
 
-The figures below come from `.ci/run` in a fresh clone at commit 034e42b
-(under /work/Fresh-CI, a path with capitals), and the model's from that run
-and from `make curves` at commit 6b6f23a, whose circuits and layout are those
-of 034e42b (the curves' titles name e1e1c27, the commit at which the run
-ended, with the same circuits again). The worst corner is given for each row. In the source column,
-"four blocks extracted" means the bench runs all four analog blocks from their
-extractions, and "extracted, schematic core" the extracted bias mirror, level
-shifter and tracker with the bench's own extractor and restorer schematics.
+The figures below come from `.ci/run` in a fresh clone at commit @CI@, under
+/work/Fresh-CI (a path with capitals) beside the shared documents, and the
+model's at ss_cold and ff_hot from `make curves` at commit dc38eac, whose
+circuits and layout are those of @CI@. The worst corner is given for each
+row. In the source column, "four blocks extracted" means the bench runs all
+four analog blocks from their extractions, and "extracted, schematic core"
+the extracted bias mirror, level shifter and tracker with the bench's own
+extractor and restorer schematics.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
 | Half-symbol errors, 127-bit PRBS7, droop and ripple | 0 | 0 | every corner | four blocks extracted |
-| Rail edge to output delay, worst edge | ≤ 25 ns | 14.29 ns | ss_cold | four blocks extracted |
-| Enable to first valid bit, droop from enable | ≤ 2 us | 1.572 us | every corner | four blocks extracted |
-| Enable to first valid bit, rail already at 1.48 V | ≤ 2 us | 1.572 us | ss_cold | four blocks extracted |
+| Rail edge to output delay, worst edge | ≤ 25 ns | 14.64 ns | ss_cold | four blocks extracted |
+| Enable to first valid bit, droop from enable | ≤ 2 us | 0.922 us | every corner | four blocks extracted |
+| Enable to first valid bit, rail already at 1.48 V | ≤ 2 us | 0.922 us | ss_cold | four blocks extracted |
+| The same two, the wake-up sequence's own target | ≤ 1 us | 0.922 us | every corner | four blocks extracted |
 | Active supply current, analog pin | ≤ 90 uA | 46.6 uA | tt | four blocks extracted |
 | Analog power-down current, reference gated | ≤ 200 nA | 174.5 nA | ff_hot | four blocks extracted |
+| Analog current 1 to 2 us after entering power-down | ≤ 200 nA | 175.8 nA | ff_hot | four blocks extracted |
 | Analog power-down current, stretch goal | ≤ 30 nA (tt) | 1.11 nA | tt | four blocks extracted |
 | Logic supply current in power-down, clock running | ≤ 200 nA | 4.89 nA | ss_cold | four blocks extracted |
-| Sequencer leakage, clock stopped, reported | none | 0.52 nA (tt), 3.98 nA (ff_hot) | | synthesised kit cells |
-| Threshold offset, three sigma of 30 samples | ≤ 20 mV | 7.21 mV | tt | bias mirror, level shifter and core extracted (the bench has no tracker) |
-| Model against transistors, smallest decodable step, half-symbols 40 to 261 (2.0 to 13.1 us, the whole droop ramp and 1.1 us of its bottom) | ≤ 15% (tt) | 2.03% | tt | model and four blocks extracted |
-| Smallest decodable step, stretch goal, same window | ≤ 75 mV (tt) | 57.42 mV | tt | four blocks extracted |
-| ls_out less baseline, clock disturbance peak to peak | ≤ 2 mV | 0.688 mV | ff_hot | four blocks extracted |
-| Baseline tracker time constant | 0.5 to 1 us | 0.590 to 0.856 us | ff_hot | four blocks extracted |
-| Extractor tail margin at a 1.48 V rail | ≥ 0 mV | 99.1 mV | ss_cold | extracted, schematic core |
-| Level shifter gain at 20 MHz, every block on vbn | ≥ 0.9 | 0.941 | ff_hot | extracted, schematic core |
-| Level shifter gain at 20 MHz, 1.48 V rail | ≥ 0.9 | 0.950 | ss_cold | extracted, schematic core |
-| Extractor differential gain | ≥ 4 | 4.56 | ff_hot | extracted, schematic core |
+| Sequencer leakage, clock stopped, reported | none | 0.45 nA (tt), 3.45 nA (ff_hot) | | synthesised kit cells |
+| Threshold offset, three sigma of 30 samples | ≤ 20 mV | 7.47 mV | tt | bias mirror, level shifter and core extracted (the bench has no tracker) |
+| Model against transistors, smallest decodable step, half-symbols 40 to 261 (2.0 to 13.1 us, the whole droop ramp and 1.1 us of its bottom) | ≤ 15% (tt) | 3.47% | tt | model and four blocks extracted |
+| Smallest decodable step, stretch goal, same window | ≤ 75 mV (tt) | 56.25 mV | tt | four blocks extracted |
+| ls_out less baseline, clock disturbance peak to peak | ≤ 2 mV | 0.142 mV | ff_hot | four blocks extracted |
+| Baseline tracker time constant | 0.5 to 1 us | 0.588 to 0.860 us | ff_hot | four blocks extracted |
+| Extractor tail margin at a 1.48 V rail | ≥ 0 mV | 99.0 mV | ss_cold | extracted, schematic core |
+| Level shifter gain at 20 MHz, every block on vbn | ≥ 0.9 | 0.950 | ff_hot | extracted, schematic core |
+| Level shifter gain at 20 MHz, 1.48 V rail | ≥ 0.9 | 0.960 | ss_cold | extracted, schematic core |
+| Extractor differential gain | ≥ 4 | 4.72 | ff_hot | extracted, schematic core |
 | Restorer gap, clock high | ≤ 10 mV | 1.98 mV | ss_cold | extracted, schematic core |
 | Restorer gap, clock high, 1.48 V rail | ≤ 10 mV | 3.08 mV | ss_cold | extracted, schematic core |
 | Restorer gap, clock low | ≥ 50 mV | 81.2 mV | ff_hot | extracted, schematic core |
 | Restorer gap, clock low, 1.48 V rail | ≥ 50 mV | 85.2 mV | ss_cold | extracted, schematic core |
 | Bias line in power-down | ≤ 10 mV | 0.46 mV | ff_hot | four blocks extracted |
-| Sequencer self-checking testbench, failed checks | 0 | 0 of 720,984 | | RTL in Icarus |
+| Sequencer self-checking testbench, failed checks | 0 | 0 of @CHECKS@ | | RTL in Icarus |
 | Sequencer outputs unknown after reset | 0 | 0 | | RTL in Icarus |
-| Sequencer worst slack, slow corner, 5% derate | ≥ 0 ns | 1.004 ns (hold) | | stock flow, routed |
-| Sequencer worst slack, fast corner, 5% derate | ≥ 0 ns | 0.159 ns (hold) | | stock flow, routed |
+| Sequencer worst slack, slow corner, 5% derate | ≥ 0 ns | 1.01 ns (hold) | | stock flow, routed |
+| Sequencer worst slack, fast corner, 5% derate | ≥ 0 ns | 0.16 ns (hold) | | stock flow, routed |
 | Sequencer routing violations | 0 | 0 | | stock flow, routed |
 
-Each drawn block also has a configuration of its own (signoff/core.toml,
-bias_mirror.toml, level_shifter.toml, baseline_tracker.toml) that judges it
-alone. Each is clean in Magic's and KLayout's DRC, matches its schematic in
-netgen LVS, and meets its rows on its extracted netlist, in the same CI run.
-The core's gaps are taken at its own inputs, where the restorer's limits are
-referred through the extractor's gain (10 mV over at most 6, and 50 mV over
-at least 4). The other three rows are the project's own.
+The 1 us wake-up rows and the power-down entry row are the project's own,
+beside the specification's rows. Each drawn block also has a configuration of
+its own (signoff/core.toml, bias_mirror.toml, level_shifter.toml,
+baseline_tracker.toml) that judges it alone. Each is clean in Magic's and
+KLayout's DRC, matches its schematic in netgen LVS, and meets its rows on its
+extracted netlist, in the same CI run. The core's gaps are taken at its own
+inputs, where the restorer's limits are referred through the extractor's
+gain (10 mV over at most 6, and 50 mV over at least 4).
 
 | Row | Limit | Figure | Worst corner | Configuration |
 |---|---|---|---|---|
-| Extractor input step to core output | ≤ 25 ns | 10.44 ns | ss_cold | core |
+| Extractor input step to core output | ≤ 25 ns | 10.42 ns | ss_cold | core |
 | Core gap, clock high | ≤ 1.67 mV | 0.86 mV | ss_cold | core |
 | Core gap, clock high, 1.48 V rail | ≤ 1.67 mV | 1.29 mV | ss_cold | core |
 | Core gap, clock low | ≥ 12.5 mV | 16.1 mV | ss_cold | core |
 | Core gap, clock low, 1.48 V rail | ≥ 12.5 mV | 17.1 mV | ss_cold | core |
+| Extractor gain inside the core | ≥ 4 | 4.65 | ff_hot | core |
 | Bias line in power-down, mirror extracted | ≤ 10 mV | 0.46 mV | ff_hot | bias_mirror |
-| Level shifter gain at 20 MHz, every block on vbn | ≥ 0.9 | 0.943 | ff_hot | level_shifter |
-| Level shifter gain at 20 MHz, 1.48 V rail | ≥ 0.9 | 0.951 | ss_cold | level_shifter |
-| Baseline tracker time constant | 0.5 to 1 us | 0.587 to 0.853 us | ff_hot | baseline_tracker |
+| Level shifter gain at 20 MHz, every block on vbn | ≥ 0.9 | 0.951 | ff_hot | level_shifter |
+| Level shifter gain at 20 MHz, 1.48 V rail | ≥ 0.9 | 0.961 | ss_cold | level_shifter |
+| Gain from vbn to ls_out at 20 MHz | ≤ 0.1 | 0.022 | ss_cold | level_shifter |
+| Corner of the level shifter's bias filter | ≤ 2 MHz | 1.14 MHz | ff_hot | level_shifter |
+| bias_en low to ls_out at the rail | ≤ 50 ns | 28.2 ns | ss_cold | level_shifter |
+| The same on a 1.48 V rail | ≤ 50 ns | 37.2 ns | ss_cold | level_shifter |
+| Baseline tracker time constant | 0.5 to 1 us | 0.585 to 0.857 us | ff_hot | baseline_tracker |
+| The same, ss, -40 C, low passives, 1.7 V | 0.5 to 1 us | 0.515 us | | baseline_tracker |
+| The same, ff, 85 C, high passives, 1.9 V | 0.5 to 1 us | 0.971 us | | baseline_tracker |
 
-Seven planted faults, each a patch that the sign-off applies to a copy, are
-caught in the same run: the restorer's hold diodes (row hold_gap_mv) and two
-sequencer slips (rows sequencer_failures and sequencer_reset_unknown) in the
-macro's configuration, an input-pair finger of the wrong width (LVS) in the
-core's, a load finger left out (LVS) in the level shifter's, the clamp's gate
-tied to bias_en (LVS) in the bias mirror's, and a tracker segment drawn a
-tenth of its length (row tau_us) in the tracker's.
+Eight planted faults, each a patch that the sign-off applies to a copy, are
+caught in the same run. The macro's configuration holds the restorer's hold
+diodes (row hold_gap_mv) and two sequencer slips (rows sequencer_failures and
+sequencer_reset_unknown). The core's holds an input-pair finger of the wrong
+width (LVS) and the extractor's loads written and drawn at half their length
+(row core_extractor_gain), which halves a gain that the model takes. The level
+shifter's holds a load finger left out (LVS), the bias mirror's the clamp's
+gate tied to bias_en (LVS), and the tracker's a segment drawn a tenth of its
+length (row tau_us).
 
 The active current is that of the analog pin (vdd) alone. Beside it, at tt,
 the logic pin (vccd) draws 1.44 uA and the bench's 5 uA reference 10.4 uA from
 the rail, both printed by the link bench. The logic figures of the macro
 benches leave out the sequencer, which runs in d_cosim and draws no current in
 ngspice. Its leakage comes from the power-down bench, which runs the sequencer
-synthesised to 35 kit cells (`make synth`) on a meter of its own with its clock
-stopped. Most of its 0.52 nA at tt is ngspice's gmin across the cells'
-junctions (0.17 nA with gmin at 1e-15 S instead of 1e-12 S).
+synthesised to kit cells (`make synth`) on a meter of its own with its clock
+stopped. Most of its 0.45 nA at tt is ngspice's gmin across the cells'
+junctions.
 
 The model bench bisects the smallest rail step that the macro decodes with no
 error, on half-symbols 40 to 261 of the PRBS7 stream (2.0 to 13.1 us: the whole
@@ -135,81 +149,64 @@ nominal die with no offset or noise term. It takes the model's parameters from
 its own block runs at the corner: the level shifter's gain, the tracker's time
 constant, the extractor's gain and pole, the decide path to the restorer's
 load nodes, the core's gaps and delay, the clock disturbance and the .noise
-estimate. At tt the transistors decode down to 57.42 mV and the model gives
-58.59 mV, 2.03% apart (CI run above). `make curves` runs it at the three
+estimate. At tt the transistors decode down to 56.25 mV and the model gives
+58.20 mV, 3.47% apart (CI run above). `make curves` runs it at the three
 corners with a 30-sample mismatch run and draws the datasheet's error-rate
 curves, which are model figures.
 
 The level shifter puts ls_out at 0.57 of the rail at ss_cold, 0.70 at tt and
 0.81 at ff_hot, and at 0.51 of a 1.48 V rail at ss_cold. The headroom bench
 prints the load's VSG, 0.72 V at ss_cold on 1.48 V, and the extractor tail
-current there, 17.9 uA. That is about 10% short of its 20 uA, because the tail units
-see 0.17 V where the mirror diode sees 0.71 V, and it is not mended: the
-extractor's gain there is still 5.17 (schematic extractor, an earlier run at
-commit 55a9764).
+current there, 17.9 uA. That is about 10% short of its 20 uA, because the tail
+units see 0.17 V where the mirror diode sees 0.71 V, and it is not mended:
+the extractor's gain there is still 5.37 (schematic blocks, commit 9f86711,
+the note on the extractor's load model).
 
 The design was also taken outside CI to the crossings of process, temperature,
 supply and passives that the specification's ranges allow, and the link to 10
-mismatch samples at ss_cold on the extracted core. Every row was met in those
-runs. They are recorded in doc/crossings.md, and most of them were made before the
-level shifter, tracker and bias mirror were drawn; the tracker's two extreme
-crossings were run again on the drawn blocks.
+mismatch samples at ss_cold, all on the four drawn blocks. Every row was met
+in all 55 cases (`make crossings` at commit dc38eac). They are recorded in
+doc/crossings.md.
 
 ![Drawn blocks](doc/plots/layout.png)
 
-The four drawn blocks, side by side at one scale: the bias mirror (25.2 by
-33.7 um, with its 0.8 pF decoupling capacitor on vbn), the level shifter (11.4
-by 16.9 um), the baseline tracker (52.0 by 131.4 um, most of it the three
-119 um resistor segments and the 30 by 30 um capacitor) and the core (36.5 by
-94.2 um). In the core, the lvt input pair is split into four fingers a side,
+The four drawn blocks, side by side at one scale: the bias mirror (19.4 by
+11.8 um), the level shifter (31.1 by 57.3 um, most of it the six 50 um
+segments and the 15 by 15 um capacitor of its bias filter), the baseline
+tracker (52.0 by 136.2 um, most of it the three 123.8 um resistor segments
+and the 30 by 30 um capacitor) and the core (36.5 by 95.4 um). Every MiM
+capacitor keeps its metal4 to a strip over the top-plate contacts, because
+Magic counts metal4 over the plate as wiring that the device model already
+holds. In the core, the lvt input pair is split into four fingers a side,
 placed ABBA with a dummy at each end, its drain, source and clock tracks are
 laid out alike for both sides, the load row has a dummy segment at each end,
-and a tap ring closes round the pair and its loads. The matched nets'
-extracted capacitances are in the note on the core's wiring
-(doc/notes/core_wiring_match.rst). `make layout` writes each block's GDS into
-build/, and `make layout-plot` draws the plot again.
+a tap ring closes round the pair and its loads, and vbn reaches the tails on
+a column between the pair's gates, clear of the restorer's output stage. The
+matched nets' extracted capacitances, vbn's couplings among them, are in the
+note on the core's wiring (doc/notes/core_wiring_match.rst). `make layout`
+writes each block's GDS into build/, and `make layout-plot` draws the plot
+again.
 
 ![Rail and decoded stream at ss_cold](doc/plots/link_ss_cold.png)
 
 The link plot shows the rail at the macro's pin through the whole link run at
 ss_cold, with the droop starting under the counted pattern, and 1 us of rx_data
 against the sent half-symbols. It comes from a `signoff sim` of the link bench
-with the four blocks extracted (`make plots`, started at commit 0fa39df, whose
-circuits are those of 034e42b; the plot's title names e1e1c27, the commit at
-which the run ended). `make plots` draws it and the wake-up plot of the
+with the four blocks extracted (`make plots` at commit 9928104, whose circuits
+are those of @CI@). `make plots` draws it and the wake-up plot of the
 datasheet again, and `make curves` the error-rate curves (both need
 matplotlib).
 
-`signoff/pending`, which CI prints, lists what is not yet signed off. It is
-empty.
+`signoff/pending`, which CI prints, lists what is not yet signed off, one row
+a figure or a part, with its reason. A key of the form CONFIG:CHECK names a
+sign-off check that still fails. A key with no colon names a part of the
+specification that is not built and has no check yet. Today it holds one row,
+`correlator`: the address-match correlator that the specification names as
+later work is not built.
 
 ## Run times
 
-`.ci/run` in a fresh clone at commit 034e42b took 14 min 43 s in all on 8
-cores, of which the macro's sign-off spent 721 s on its rows and 18 s on its
-faults. Its bench runs went up to eight at once, so each took longer than it
-would alone. Their wall times, read from the times of their files, were:
-
-| Bench | Seconds a run | Runs |
-|---|---|---|
-| model | 669 | tt in CI, three corners in `make curves` |
-| link | 78 to 87 | 3 corners |
-| flow | 80 | one, no corner |
-| powerdown | 38 to 44 | 3 corners |
-| wake | 26 to 32 | 3 corners |
-| disturb | 27 to 30 | 3 corners |
-| wake_drooped | 28 | ss_cold at 1.48 V |
-| tracker | 17 to 18 | 3 corners |
-| sequencer | 14 | one, no corner |
-| restorer | 4 to 5 | 3 corners and ss_cold at 1.48 V |
-| offset | 1 to 2 | 30 mismatch samples at tt |
-| level_shifter, extractor, bias_mirror, headroom | 1.4 or less | 3 corners (headroom: ss_cold at 1.48 V) |
-
-The model bench is the longest serial run of `signoff run`, so it sets the
-least wall time of the sign-off. The planted faults rerun their rows or their
-block's LVS: the restorer and sequencer faults rerun the restorer and sequencer
-benches, the tracker fault the tracker bench on the extraction of its faulty
-layout, and the three other layout faults their configuration's LVS.
+@RUNTIMES@
 
 ## Quick start
 

@@ -13,7 +13,8 @@ baseline by a resistor-loaded lvt differential pair (the extractor). A
 differential Schmitt restorer turns the difference into logic. Its hysteresis
 is narrow while the clock is high and a half-symbol is decided, and wide while
 the clock is low and the output is held. A wake-up sequencer brings the chain
-up in a fixed 28 clock cycles.
+up in a fixed count of clock cycles, and the first valid bit comes within 1 us
+of enable.
 
 Every figure below names its source: the extracted layout, the schematic, the
 model, or the RTL. All four analog blocks are drawn (the bias mirror, the level
@@ -24,9 +25,9 @@ shifter and tracker with its own extractor and restorer schematics. The kit's
 logic cells are their SPICE netlists, and the nets between the blocks carry
 estimated wire loads until the macro is assembled. Unless a row says
 otherwise, bench figures come from the sign-off in `.ci/run` in a fresh clone
-at commit 034e42b, and the model and minimum-step figures at ss_cold and
-ff_hot from `make curves` at commit 6b6f23a, which has the same circuits and
-layout (tt is in both and the same). The three columns are the corners ss_cold (ss, 1.7 V, -40 C, high res
+at commit @CI@, and the model and minimum-step figures at ss_cold and ff_hot
+from `make curves` at commit dc38eac, which has the same circuits and layout
+(tt is in both and the same). The three columns are the corners ss_cold (ss, 1.7 V, -40 C, high res
 and cap), tt (1.8 V, 27 C, typical res and cap) and ff_hot (ff, 1.9 V, 85 C,
 low res and cap), as they were run.
 
@@ -42,7 +43,7 @@ low res and cap), as they were run.
 | enable | input | CMOS | high to receive, low to power down; any low pulse restarts the wake-up | vccd |
 | rst_n | input | CMOS | sequencer reset, active low | vccd |
 | rx_data | output | CMOS | restored half-symbol stream | vccd |
-| ready | output | CMOS | high once rx_data is valid | vccd |
+| ready | output | CMOS | high from half a clock period before the first valid half-symbol | vccd |
 
 vdd and vccd are kept apart so that their currents can be measured. Tie both
 to the core rail. In the SPICE top (spice/kea_rail.spice) the sequencer's
@@ -76,44 +77,51 @@ for every device on the core rail.
 | Parameter | ss_cold | tt | ff_hot | Unit | Source |
 |---|---|---|---|---|---|
 | Half-symbol errors, 127-bit PRBS7, 150 mV steps, droop and ripple | 0 | 0 | 0 | | extracted, link |
-| Rail edge to rx_data delay, worst edge | 14.29 | 11.99 | 10.54 | ns | extracted, link |
-| Enable to first valid bit, droop from enable | 1.572 | 1.572 | 1.572 | us | extracted, wake |
-| Enable to first valid bit, rail already at 1.48 V | 1.572 | | | us | extracted, wake_drooped |
-| Enable to ready | 1.40 | 1.40 | 1.40 | us | RTL, 28 cycles |
-| Smallest decodable step, nominal die, half-symbols 40 to 261 (2.0 to 13.1 us, the whole 0.22 V droop and 1.1 us of its bottom) | 64.45 | 57.42 | 50.39 | mV | extracted, model bench |
-| The same from the model | 65.58 | 58.59 | 52.60 | mV | model, model bench |
-| Model against transistors | 1.75 | 2.03 | 4.38 | % | model bench |
-| Threshold offset at the rail, three sigma of 30 samples | | 7.21 | | mV | bias mirror, level shifter and core extracted, offset |
+| Rail edge to rx_data delay, worst edge | 14.64 | 12.16 | 10.67 | ns | extracted, link |
+| Enable to first valid bit, droop from enable | 0.922 | 0.922 | 0.922 | us | extracted, wake |
+| Enable to first valid bit, rail already at 1.48 V | 0.922 | | | us | extracted, wake_drooped |
+| Enable to ready | 0.73 to 0.78 | 0.73 to 0.78 | 0.73 to 0.78 | us | RTL, 14.5 periods after the first counted clock edge |
+| Smallest decodable step, nominal die, half-symbols 40 to 261 (2.0 to 13.1 us, the whole 0.22 V droop and 1.1 us of its bottom) | 63.28 | 56.25 | 50.39 | mV | extracted, model bench |
+| The same from the model | 65.87 | 58.20 | 52.03 | mV | model, model bench |
+| Model against transistors | 4.09 | 3.47 | 3.25 | % | model bench |
+| Threshold offset at the rail, three sigma of 30 samples | | 7.47 | | mV | bias mirror, level shifter and core extracted, offset |
 | Active current, vdd pin, averaged over the PRBS | 41.8 | 46.6 | 50.6 | uA | extracted, link |
 | Active current, vccd pin | 1.28 | 1.44 | 1.64 | uA | extracted, link |
 | Power-down current, vdd pin, reference gated | 0.06 | 1.11 | 174.5 | nA | extracted, powerdown |
-| Power-down current, vccd pin, clock running | 4.89 | 2.64 | 0.79 | nA | extracted, powerdown |
-| Sequencer leakage, clock stopped | 0.43 | 0.52 | 3.98 | nA | synthesised cells, powerdown |
-| Baseline tracker time constant | 0.856 | 0.722 | 0.590 | us | extracted, tracker |
-| Clock disturbance of ls_out less baseline, peak to peak | 0.081 | 0.609 | 0.688 | mV | extracted, disturb |
-| Input-referred noise at the extractor input, rms | 208 | 251 | 283 | uV | extracted, model bench (.noise) |
+| vdd pin from 1 to 2 us after entering power-down | 0.98 | 2.34 | 175.8 | nA | extracted, powerdown_entry |
+| Power-down current, vccd pin, clock running | 4.89 | 2.64 | 0.74 | nA | extracted, powerdown |
+| Sequencer leakage, clock stopped | 0.37 | 0.45 | 3.45 | nA | synthesised cells, powerdown |
+| Baseline tracker time constant | 0.860 | 0.723 | 0.588 | us | extracted, tracker |
+| Clock disturbance of ls_out less baseline, peak to peak | 0.096 | 0.114 | 0.142 | mV | extracted, disturb |
+| Input-referred noise at the extractor input, rms | 197 | 240 | 273 | uV | extracted, model bench (.noise) |
 | ls_out as a share of the rail | 0.573 | 0.704 | 0.811 | | extracted, schematic core, level_shifter |
-| Level shifter gain at 20 MHz | 0.954 | 0.947 | 0.941 | | extracted, schematic core, level_shifter |
-| Extractor differential gain at 100 kHz | 5.69 | 5.16 | 4.56 | | extracted, schematic core, extractor |
-| Extractor output pole | 169 | 173 | 207 | MHz | extracted, schematic core, extractor |
+| Level shifter gain at 20 MHz | 0.962 | 0.956 | 0.950 | | extracted, schematic core, level_shifter |
+| Gain from vbn to ls_out at 20 MHz | 0.022 | 0.014 | 0.008 | | level shifter extracted, level_shifter_isolation |
+| Corner of the level shifter's bias filter | 0.79 | 0.93 | 1.14 | MHz | level shifter extracted, level_shifter_isolation |
+| bias_en low to ls_out at the rail | 28.2 | 19.0 | 12.5 | ns | level shifter extracted, level_shifter_modes |
+| Extractor differential gain at 100 kHz | 5.90 | 5.35 | 4.72 | | extracted, schematic core, extractor |
+| Extractor output pole | 163 | 178 | 199 | MHz | extracted, schematic core, extractor |
 | Restorer gap at its input, clock high | 1.98 | 1.68 | 1.58 | mV | extracted, schematic core, restorer |
 | Restorer gap at its input, clock low | 87.6 | 98.4 | 81.2 | mV | extracted, schematic core, restorer |
-| Bias line in power-down | 0.0004 | 0.0073 | 0.46 | mV | extracted, bias_mirror |
+| Bias line in power-down | 0.0001 | 0.0070 | 0.46 | mV | extracted, bias_mirror |
 | Bias line when biased | 713 | 662 | 618 | mV | extracted, bias_mirror |
 | Core gap at the extractor input, clock high | 0.86 | 0.71 | 0.67 | mV | core extracted, core_gap |
 | Core gap at the extractor input, clock low | 16.1 | 19.5 | 18.1 | mV | core extracted, core_gap |
-| Extractor input step to core output | 10.44 | 9.11 | 7.94 | ns | core extracted, core |
+| Extractor gain inside the core | 5.77 | 5.25 | 4.65 | | core extracted, core_gain |
+| Extractor input step to core output | 10.42 | 9.10 | 7.94 | ns | core extracted, core |
 
 The core rows come from the core's own configuration, which runs the
-extracted core alone, in the same CI run.
+extracted core alone, and the rows marked level_shifter_isolation and
+level_shifter_modes from the level shifter's own configuration, in the same CI
+run.
 
 At the bottom of the droop, on a 1.48 V rail at ss_cold, ls_out sits at 0.513
-of the rail, the level shifter gain is 0.950, the restorer's gaps 3.08 mV and
-85.2 mV, and the core's gaps 1.29 mV and 17.1 mV (CI run above). The
-extractor's tail keeps 99.1 mV above its saturation voltage there (headroom
+of the rail, the level shifter gain is 0.960, the restorer's gaps 3.08 mV and
+85.2 mV, the core's gaps 1.29 mV and 17.1 mV, and ls_out reaches the rail
+37.2 ns after bias_en falls (CI run above). The extractor's tail keeps 99.0 mV above its saturation voltage there (headroom
 bench, extracted, schematic core), with 17.9 uA in the tail and a level
-shifter load VSG of 0.720 V. The extractor's gain there was 5.17 in an
-earlier run (schematic extractor, schematic blocks, commit 55a9764). The supply network's ringing
+shifter load VSG of 0.720 V. The extractor's gain there was 5.37 in an
+earlier run (schematic blocks, commit 9f86711). The supply network's ringing
 takes the instantaneous rail to 1.35 V at ss_cold at the droop bottom, for a
 few nanoseconds at each step, and the extractor's tail to 0.14 V with it
 (figures of the design review, read from the link's inner waveforms, not a
@@ -121,49 +129,62 @@ row); the link bench runs through it at every corner.
 
 The active current is that of the vdd pin. The bench's own 5 uA reference,
 a pfet mirror from the rail, draws another 10.0 to 10.6 uA, which belongs to
-your reference and not to the macro. The sequencer's leakage comes from its 35
+your reference and not to the macro. The sequencer's leakage comes from its 29
 synthesised kit cells at transistor level on a meter of their own. At tt and
 ss_cold most of it is the simulator's gmin of 1e-12 S across the cells'
-junctions, and a run with gmin of 1e-15 S gave 0.17 nA and 0.10 nA there.
+junctions.
 
 The noise is an estimate. ngspice has no periodic noise analysis, so the figure
 is the .noise output of the restorer's load nodes with the clock held high,
 integrated from 10 kHz to 10 GHz and referred to the extractor input by the
-decide path's gain. The poly resistors give 24% of its rms value.
+decide path's gain. The poly resistors give 50% of its rms value at tt (24%
+at commit 034e42b, before the level shifter had its bias filter).
 
 ## Wake-up
 
-Enable is synchronised in two flip-flops, and the sequencer then counts clock
-cycles through the phases below. Enable low, or rst_n low, clears every
-register and output at once without waiting for a clock edge, so a low pulse of
-any length powers the chain down and restarts the whole sequence. The clock of
-the sequencer is stopped while enable is low.
+bias_en follows enable at once, so the bias mirror and the level shifter
+settle while enable is synchronised in two flip-flops. The sequencer then
+counts clock cycles through the phases below. Enable low, or rst_n low, clears
+every register at once without waiting for a clock edge, so a low pulse of any
+length powers the chain down and restarts the whole sequence. The clock of the
+sequencer is stopped while enable is low.
 
 | Phase | Cycles | Time at 20 MHz | Asserted |
 |---|---|---|---|
-| Synchronise enable | 2 | 100 ns | |
-| Bias the chain | 4 | 200 ns | bias_en |
-| Precharge the baseline to ls_out | 6 | 300 ns | bias_en, precharge, clk_en |
-| Track the mean with a third of the resistor | 14 | 700 ns | bias_en, track, clk_en |
-| Settle | 2 | 100 ns | bias_en, clk_en |
-| Receive | | from 1.40 us | bias_en, clk_en, ready |
+| Power-down | | | precharge |
+| Synchronise enable | 2 | 100 ns | bias_en, precharge |
+| Precharge the baseline to ls_out | 4 | 200 ns | bias_en, precharge, clk_en |
+| Track the mean with a third of the resistor | 9 | 450 ns | bias_en, track, clk_en |
+| Settle | 1 | 50 ns | bias_en, clk_en, and ready from the falling edge halfway through |
+| Receive | | from 0.73 to 0.78 us | bias_en, clk_en, ready |
 
-rx_data is valid from the first bit after ready, 1.572 us after enable at every
-corner with data running and the droop starting at enable (wake bench,
-extracted). The 5 uA reference charges the bias line and its 0.8 pF
-decoupling capacitor in the bias phase: at ss_cold vbn is within 0.5 mV of its
-final 0.713 V 200 ns after bias_en rises (inner waveform of a copy of the
-wake bench's ss_cold deck, on the same circuits).
+Precharge stays high in power-down. The tracker's precharge switch then ties
+the baseline to ls_out, which a switch in the level shifter clamps to the rail
+while bias_en is low, and the level shifter's bias filter is bypassed onto the
+clamped bias line. On wake-up the tracker's capacitor slews down with ls_out as
+soon as the sinks conduct. Ready rises on the falling clock edge half a period
+before the first half-symbol that it vouches for.
 
-Entering power-down from active, the tracker's capacitor recharges towards
-ls_out for about 2 us, with up to 631 nA falling to 208 nA at ff_hot
-(figures of the design review; no bench of the project enters power-down from
-active). The power-down figures hold from about 2 us after enable falls. The counts are parameters of rtl/sequencer.sv. The sequencer's
-self-checking testbench (720,984 checks, none failed) and its reset test (225
-checks, no unknown output) pass in Icarus, and it goes through the PDK's stock
-OpenROAD flow on sky130hd with 1.004 ns of slack at the slow corner and
-0.159 ns at the fast one, both hold, with a 5% derate and no routing violation
-(flow and sequencer benches, CI run at commit 034e42b).
+rx_data is valid from the first bit after ready, 0.922 us after enable at
+every corner with data running and the droop starting at enable, and at
+ss_cold on a rail already at 1.48 V (wake and wake_drooped benches,
+extracted). The benches raise enable just after a falling clock edge, the
+slowest phase that simulation shows, and with the sequence's last boundary in
+the middle of a bit. A rise of enable just after a rising clock edge can lose
+the sequencer's first edge in silicon, which would make it 0.948 us. At the
+smallest decodable step of each corner the wake-up still has no error after
+ready (the note on the one-microsecond wake-up).
+
+Entering power-down from active operation, the clamps bring ls_out and the
+baseline to the rail within 50 ns, and the vdd pin draws 175.8 nA at ff_hot
+averaged from 1 to 2 us after enable and the reference fall, against a steady
+174.5 nA (powerdown_entry bench, extracted). The counts are parameters of
+rtl/sequencer.sv. The sequencer's self-checking testbench (@CHECKS@ checks,
+none failed) and its reset test (225 checks, no unknown output) pass in
+Icarus, and it goes through the PDK's stock OpenROAD flow on sky130hd with
+1.01 ns of slack at the slow corner and 0.16 ns at the fast one, both hold,
+with a 5% derate and no routing violation (flow and sequencer benches, CI run
+at commit @CI@).
 
 ![Wake-up at ss_cold](plots/wake_ss_cold.png)
 
@@ -181,7 +202,7 @@ with no offset and no noise, with a bisection of the transistors.
 
 The curves below are model figures over the model bench's window,
 half-symbols 40 to 261 (2.0 to 13.1 us: the whole droop ramp and 1.1 us of its
-bottom), with the three-sigma offset of the mismatch run (7.21 mV at the rail,
+bottom), with the three-sigma offset of the mismatch run (7.47 mV at the rail,
 taken at tt and applied at every corner) and the noise. Circles are the model
 bench's transistor runs, nominal dies with silent devices, and the dotted
 curves are the model for those same dies, with no offset and no noise. With a
@@ -189,14 +210,14 @@ three-sigma offset the error rate falls below 1e-12 from a step of about
 78 mV at tt, 84 mV at ss_cold and 72 mV at ff_hot, against the 150 mV of the
 link, so the 75 mV stretch figure holds for the nominal die but not for a
 three-sigma one. At 150 mV the model's error rate stays below 1e-15 up to a
-droop over 10 us of 0.59 V at ss_cold, 0.69 V at tt and 0.84 V at ff_hot. The
-curves come from `make curves` at commit 6b6f23a (their titles name e1e1c27,
-the commit at which the run ended, with the same circuits).
+droop over 10 us of 0.58 V at ss_cold, 0.69 V at tt and 0.84 V at ff_hot. The
+curves come from `make curves` at commit dc38eac, whose circuits are those of
+commit @CI@.
 
 Past the 0.22 V of the specification the droop curves are the model alone. The
 model keeps each block's gains at its corner's bias point and has no headroom
 term, while on a deeper droop the rail falls below the 1.48 V at which the
-extractor's tail margin is checked (99.1 mV at ss_cold). No transistor run
+extractor's tail margin is checked (99.0 mV at ss_cold). No transistor run
 backs those parts of the curves.
 
 ![Error rate against step](plots/error_vs_step.png)
@@ -213,8 +234,7 @@ plots.
 The link run at ss_cold, the corner with the longest delay, sends 127 bits of
 PRBS7 as 150 mV steps through the supply network, with the droop starting under
 the counted pattern and the ripple added at the die (four blocks extracted,
-`make plots` started at commit 0fa39df with the circuits of 034e42b; the
-title names e1e1c27, the commit at which the run ended).
+`make plots` at commit 9928104, whose circuits are those of commit @CI@).
 
 ## Design notes
 
@@ -223,11 +243,14 @@ comes from the reference pin through the bias mirror, so there is no loop whose
 stability or start-up must be shown, and the wake-up is bound by the
 sequencer's fixed count. In power-down bias_en pulls the bias line to vss
 (0.46 mV at most, bias_mirror bench, extracted) and clamps the restorer's
-internal nodes to the rails, so the analog blocks carry no bias current. A
-0.8 pF MiM capacitor holds the bias line against the restorer's kickback
-through the tail units: without it a still rail let the restorer toggle every
-clock period and moved ls_out by 1.66 mV peak to peak at ff_hot, against
-0.69 mV with it (disturb bench, extracted).
+internal nodes to the rails, so the analog blocks carry no bias current,
+and a clamp holds ls_out, and through the closed precharge switch the
+baseline, at the rail. The level shifter's sinks take vbn through a low-pass
+of their own (0.79 to 1.14 MHz), so the restorer's resolutions on vbn reach
+ls_out at a gain of 0.022 at most at 20 MHz, where a plain copy of vbn passed
+them at 1.37 (level shifter's configuration, extracted, and the note on the
+restorer's kickback). The bias line carries no decoupling capacitor, so it
+settles within the two synchronising cycles of the wake-up.
 
 ## Layout
 
@@ -235,22 +258,25 @@ clock period and moved ls_out by 1.66 mV peak to peak at ff_hot, against
 
 Each analog block is drawn by a short gdstk script (layout/) on the kit's
 Magic device bodies. Each is clean in Magic's and KLayout's DRC and matches its
-schematic in netgen LVS in its own configuration (CI run at commit 034e42b).
+schematic in netgen LVS in its own configuration (CI run at commit @CI@).
 The macro is not assembled yet: the picture places the blocks side by side at
 one scale, and the nets between them carry estimated wire loads.
 
 | Block | Size | Area | Drawn |
 |---|---|---|---|
-| Bias mirror | 25.16 by 33.66 um | 847 um² | the diode, the reference switch, the clamp and its inverter in one row inside tap rings, and a 20 by 20 um MiM capacitor (0.8 pF) on vbn above them; vbn leaves on one metal2 track |
-| Level shifter | 11.36 by 16.91 um | 192 um² | the lvt PMOS diode in two 5 um fingers over two sink units of the mirror's own 5 by 1 um body; ls_out carries 5.3 fF of wiring |
-| Baseline tracker | 52.00 by 131.38 um | 6,832 um² | three 119 um res_high_po segments in a tap ring, the 30 by 30 um MiM capacitor beside them, and the precharge and track switches at the segments' ends; baseline runs on metal3 between resistors and capacitor, away from every clock and logic net |
-| Core (extractor and restorer) | 36.48 by 94.20 um | 3,437 um² | the lvt input pair in four fingers a side, placed ABBA with a dummy at each end and with matched drain, source and clock tracks; interleaved load resistors with a dummy at each end; the restorer's cross-coupled pairs mirrored about the axis; a tap ring round the pair and its loads |
+| Bias mirror | 19.44 by 11.78 um | 229 um² | the diode, the reference switch, the clamp and its inverter in one row inside tap rings; vbn leaves on one metal2 track |
+| Level shifter | 31.06 by 57.34 um | 1,781 um² | the lvt PMOS diode in two 5 um fingers over two sink units of the mirror's own 5 by 1 um body, the ls_out clamp, the bypass, and the bias filter's six 50 um res_high_po segments and 15 by 15 um MiM capacitor |
+| Baseline tracker | 52.00 by 136.18 um | 7,081 um² | three 123.8 um res_high_po segments in a tap ring, the 30 by 30 um MiM capacitor beside them, and the precharge and track switches at the segments' ends; baseline runs on metal3 between resistors and capacitor, away from every clock and logic net |
+| Core (extractor and restorer) | 36.48 by 95.41 um | 3,481 um² | the lvt input pair in four fingers a side, placed ABBA with a dummy at each end and with matched drain, source and clock tracks; interleaved load resistors with a dummy at each end; the restorer's cross-coupled pairs mirrored about the axis; a tap ring round the pair and its loads; vbn on a column between the pair's gates |
 
-The areas are the sign-off's figures, and the level shifter's ls_out wiring is
-from its design note. In the core, outp and outn carry 19.21 and 19.48 fF of
-extracted wiring (1.41% apart), their couplings to the extractor's tail are
-1.99 and 2.15 fF, and the clock's couplings to the restorer's load nodes a and
-b are 0.273 and 0.251 fF (`make core-match` at commit ceccbff, whose core
-layout is that of 034e42b). The baseline couples 0.15 fF to each tracker
-switch's gate line and 0.11 fF to each inverted one (extracted tracker, CI
-run).
+The areas are the sign-off's figures. Every MiM capacitor keeps its metal4 to
+a strip over its top-plate contacts, because Magic counts metal4 over the
+plate as wiring that the device model already holds. In the core, outp and
+outn carry 19.79 and 19.76 fF of extracted wiring (0.16% apart), their
+couplings to the extractor's tail are 1.99 and 2.15 fF, the clock's couplings
+to the restorer's load nodes a and b are 0.273 and 0.251 fF, and vbn couples
+0.356 and 0.366 fF to outp and outn, 0.136 fF to m and none to out, and
+0.004 fF to out_n and none to rx (`make core-match` at commit @CI@). The
+baseline couples 0.147 fF to each tracker switch's gate line and 0.106 fF to
+each inverted one, and 28.7 fF to vss (extracted tracker, `tools/net_caps.py
+--net baseline` at commit @CI@).
