@@ -52,10 +52,10 @@ logic cells (buffers, clock gates, and the synthesised sequencer of the
 power-down bench) are their SPICE netlists. The macro is not assembled: the
 nets between the blocks carry estimated wire loads (spice/kea_rail.spice).
 
-The figures below come from `.ci/run` in a fresh clone at commit @CI@, under
+The figures below come from `.ci/run` in a fresh clone at commit 9f89179, under
 /work/Fresh-CI (a path with capitals) beside the shared documents, and the
 model's at ss_cold and ff_hot from `make curves` at commit dc38eac, whose
-circuits and layout are those of @CI@. The worst corner is given for each
+circuits and layout are those of 9f89179. The worst corner is given for each
 row. In the source column, "four blocks extracted" means the bench runs all
 four analog blocks from their extractions, and "extracted, schematic core"
 the extracted bias mirror, level shifter and tracker with the bench's own
@@ -88,7 +88,7 @@ extractor and restorer schematics.
 | Restorer gap, clock low | ≥ 50 mV | 81.2 mV | ff_hot | extracted, schematic core |
 | Restorer gap, clock low, 1.48 V rail | ≥ 50 mV | 85.2 mV | ss_cold | extracted, schematic core |
 | Bias line in power-down | ≤ 10 mV | 0.46 mV | ff_hot | four blocks extracted |
-| Sequencer self-checking testbench, failed checks | 0 | 0 of @CHECKS@ | | RTL in Icarus |
+| Sequencer self-checking testbench, failed checks | 0 | 0 of 538,584 | | RTL in Icarus |
 | Sequencer outputs unknown after reset | 0 | 0 | | RTL in Icarus |
 | Sequencer worst slack, slow corner, 5% derate | ≥ 0 ns | 1.01 ns (hold) | | stock flow, routed |
 | Sequencer worst slack, fast corner, 5% derate | ≥ 0 ns | 0.16 ns (hold) | | stock flow, routed |
@@ -193,7 +193,7 @@ The link plot shows the rail at the macro's pin through the whole link run at
 ss_cold, with the droop starting under the counted pattern, and 1 us of rx_data
 against the sent half-symbols. It comes from a `signoff sim` of the link bench
 with the four blocks extracted (`make plots` at commit 9928104, whose circuits
-are those of @CI@). `make plots` draws it and the wake-up plot of the
+are those of 9f89179). `make plots` draws it and the wake-up plot of the
 datasheet again, and `make curves` the error-rate curves (both need
 matplotlib).
 
@@ -206,7 +206,33 @@ later work is not built.
 
 ## Run times
 
-@RUNTIMES@
+`.ci/run` in a fresh clone at commit 9f89179 took 11 min 54 s in all on 8
+cores, of which the macro's sign-off spent 581 s on its rows and 12 s on its
+faults. Its bench runs went up to eight at once, so each took longer than it
+would alone. Their wall times, read from the times of their files, were:
+
+| Bench | Seconds a run | Runs |
+|---|---|---|
+| model | 542 | tt in CI, three corners in `make curves` |
+| link | 71 to 79 | 3 corners |
+| flow | 74 | one, no corner |
+| powerdown | 24 to 32 | 3 corners |
+| wake | 23 to 27 | 3 corners |
+| disturb | 24 to 26 | 3 corners |
+| powerdown_entry | 19 to 22 | 3 corners |
+| wake_drooped | 21 | ss_cold at 1.48 V |
+| tracker | 15 to 20 | 3 corners |
+| sequencer | 8 | one, no corner |
+| restorer | 3 to 4 | 3 corners and ss_cold at 1.48 V |
+| offset | 2 or less | 30 mismatch samples at tt |
+| level_shifter, extractor, bias_mirror, headroom | 1 or less | 3 corners (headroom: ss_cold at 1.48 V) |
+
+The model bench is the longest serial run of `signoff run`, so it sets the
+least wall time of the sign-off. The planted faults rerun their rows or their
+block's LVS: the restorer and sequencer faults rerun the restorer and sequencer
+benches, the tracker fault the tracker bench and the short-load fault the
+core_gain bench on the extraction of their faulty layouts, and the three other
+layout faults their configuration's LVS.
 
 ## Quick start
 

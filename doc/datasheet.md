@@ -25,7 +25,7 @@ shifter and tracker with its own extractor and restorer schematics. The kit's
 logic cells are their SPICE netlists, and the nets between the blocks carry
 estimated wire loads until the macro is assembled. Unless a row says
 otherwise, bench figures come from the sign-off in `.ci/run` in a fresh clone
-at commit @CI@, and the model and minimum-step figures at ss_cold and ff_hot
+at commit 9f89179, and the model and minimum-step figures at ss_cold and ff_hot
 from `make curves` at commit dc38eac, which has the same circuits and layout
 (tt is in both and the same). The three columns are the corners ss_cold (ss, 1.7 V, -40 C, high res
 and cap), tt (1.8 V, 27 C, typical res and cap) and ff_hot (ff, 1.9 V, 85 C,
@@ -179,12 +179,12 @@ Entering power-down from active operation, the clamps bring ls_out and the
 baseline to the rail within 50 ns, and the vdd pin draws 175.8 nA at ff_hot
 averaged from 1 to 2 us after enable and the reference fall, against a steady
 174.5 nA (powerdown_entry bench, extracted). The counts are parameters of
-rtl/sequencer.sv. The sequencer's self-checking testbench (@CHECKS@ checks,
+rtl/sequencer.sv. The sequencer's self-checking testbench (538,584 checks,
 none failed) and its reset test (225 checks, no unknown output) pass in
 Icarus, and it goes through the PDK's stock OpenROAD flow on sky130hd with
 1.01 ns of slack at the slow corner and 0.16 ns at the fast one, both hold,
 with a 5% derate and no routing violation (flow and sequencer benches, CI run
-at commit @CI@).
+at commit 9f89179).
 
 ![Wake-up at ss_cold](plots/wake_ss_cold.png)
 
@@ -212,7 +212,7 @@ link, so the 75 mV stretch figure holds for the nominal die but not for a
 three-sigma one. At 150 mV the model's error rate stays below 1e-15 up to a
 droop over 10 us of 0.58 V at ss_cold, 0.69 V at tt and 0.84 V at ff_hot. The
 curves come from `make curves` at commit dc38eac, whose circuits are those of
-commit @CI@.
+commit 9f89179.
 
 Past the 0.22 V of the specification the droop curves are the model alone. The
 model keeps each block's gains at its corner's bias point and has no headroom
@@ -234,7 +234,7 @@ plots.
 The link run at ss_cold, the corner with the longest delay, sends 127 bits of
 PRBS7 as 150 mV steps through the supply network, with the droop starting under
 the counted pattern and the ripple added at the die (four blocks extracted,
-`make plots` at commit 9928104, whose circuits are those of commit @CI@).
+`make plots` at commit 9928104, whose circuits are those of commit 9f89179).
 
 ## Design notes
 
@@ -258,7 +258,7 @@ settles within the two synchronising cycles of the wake-up.
 
 Each analog block is drawn by a short gdstk script (layout/) on the kit's
 Magic device bodies. Each is clean in Magic's and KLayout's DRC and matches its
-schematic in netgen LVS in its own configuration (CI run at commit @CI@).
+schematic in netgen LVS in its own configuration (CI run at commit 9f89179).
 The macro is not assembled yet: the picture places the blocks side by side at
 one scale, and the nets between them carry estimated wire loads.
 
@@ -276,7 +276,7 @@ outn carry 19.79 and 19.76 fF of extracted wiring (0.16% apart), their
 couplings to the extractor's tail are 1.99 and 2.15 fF, the clock's couplings
 to the restorer's load nodes a and b are 0.273 and 0.251 fF, and vbn couples
 0.356 and 0.366 fF to outp and outn, 0.136 fF to m and none to out, and
-0.004 fF to out_n and none to rx (`make core-match` at commit @CI@). The
+0.004 fF to out_n and none to rx (`make core-match` at commit 9f89179). The
 baseline couples 0.147 fF to each tracker switch's gate line and 0.106 fF to
 each inverted one, and 28.7 fF to vss (extracted tracker, `tools/net_caps.py
---net baseline` at commit @CI@).
+--net baseline` at commit 9f89179).
