@@ -34,10 +34,9 @@ set_output_delay -min 0.0 -clock clk $clocked_outputs
 
 # bias_en is the combined reset itself, through one AND gate, and switches the
 # analog bias on and off. No clock samples it, so its output delay is zero, and
-# its path from rst_n and enable keeps the resets' bound of a fifth of the
-# period, inside which the macro's buffer must also fit.
+# the resets' bound of a fifth of the period above holds its path, inside which
+# the macro's buffer must also fit.
 set_output_delay 0.0 -clock clk [get_ports bias_en]
-set_max_delay [expr {0.2 * $period}] -ignore_clock_latency -from $reset_inputs -to [get_ports bias_en]
 
 # derates
 set_timing_derate -early 0.95
