@@ -175,8 +175,9 @@ the sequencer's first edge in silicon, which would make it 0.948 us. At the
 smallest decodable step of each corner the wake-up still has no error after
 ready (the note on the one-microsecond wake-up).
 
-Entering power-down from active operation, the clamps bring ls_out and the
-baseline to the rail within 50 ns, and the vdd pin draws 175.8 nA at ff_hot
+Entering power-down from active operation, the clamp brings ls_out to the
+rail within 50 ns (row ls_clamp_ns, 37.2 ns at most), the baseline follows
+through the closed precharge switch, and the vdd pin draws 175.8 nA at ff_hot
 averaged from 1 to 2 us after enable and the reference fall, against a steady
 174.5 nA (powerdown_entry bench, extracted). The counts are parameters of
 rtl/sequencer.sv. The sequencer's self-checking testbench (538,584 checks,
