@@ -5,16 +5,20 @@
 module sequencer #(
     parameter int N_PRE    = 4,
     parameter int N_TRACK  = 9,
-    parameter int N_SETTLE = 1
+    parameter int N_SETTLE = 1,
+    parameter int N_LISTEN = 128
 ) (
     input  logic clk,
     input  logic rst_n,
     input  logic enable,
+    input  logic listen,
+    input  logic sync_found,
     output logic bias_en,
     output logic precharge,
     output logic track,
     output logic clk_en,
-    output logic ready
+    output logic ready,
+    output logic idle
 );
 
     // cycle boundaries, counted from the synchronised enable
@@ -22,12 +26,18 @@ module sequencer #(
     localparam int TRACK_END   = TRACK_START + N_TRACK;
     localparam int LAST        = TRACK_END + N_SETTLE;
     localparam int WIDTH       = $clog2(LAST + 1);
+    localparam int WINDOW_BITS = $clog2(N_LISTEN + 1);
 
     logic             enable_meta;
     logic             enable_sync;
     logic [WIDTH-1:0] count;
     logic [WIDTH-1:0] count_next;
     logic             reset_n;
+    logic             listen_meta;
+    logic             listen_sync;
+    logic [WINDOW_BITS-1:0] window;
+    logic             heard;
+    logic             idle_next;
 
     // Enable low clears every register at once, without waiting for a clock
     // edge, so that a low pulse shorter than one period still restarts the
@@ -38,7 +48,8 @@ module sequencer #(
 
     // Bias follows enable at once rather than the synchroniser, so that the
     // mirror and the level shifter settle during the two synchronising cycles.
-    always_comb bias_en = reset_n;
+    // An empty listen window turns it off again until enable next falls.
+    always_comb bias_en = reset_n & ~idle;
 
     // synchronise enable
     always_ff @(posedge clk or negedge reset_n) begin
@@ -66,19 +77,51 @@ module sequencer #(
             count <= count_next;
     end
 
+    // synchronise listen
+    // It is read only when the window closes, long after enable rose.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            listen_meta <= 1'b0;
+            listen_sync <= 1'b0;
+        end else begin
+            listen_meta <= listen;
+            listen_sync <= listen_meta;
+        end
+    end
+
+    // count the listen window in edges with ready high
+    // Edge j after ready takes the correlator's sample of half-symbol j, so the
+    // window closes at edge N_LISTEN, on its last half-symbol.
+    always_comb
+        idle_next = idle | (listen_sync & ~heard & ~sync_found & window == WINDOW_BITS'(N_LISTEN));
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            window <= '0;
+            heard  <= 1'b0;
+            idle   <= 1'b0;
+        end else begin
+            if (ready && window != WINDOW_BITS'(N_LISTEN))
+                window <= window + 1'b1;
+            if (ready && sync_found)
+                heard <= 1'b1;
+            idle <= idle_next;
+        end
+    end
+
     // decode phases into registered outputs
-    // Precharge is high in power-down as well, so the tracker's switch holds
-    // the baseline on the clamped ls_out, and it stays high until tracking
-    // starts.
+    // Precharge is high in power-down and when idle as well, so the tracker's
+    // switch holds the baseline on the clamped ls_out, and it stays high until
+    // tracking starts.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             precharge <= 1'b1;
             track     <= 1'b0;
             clk_en    <= 1'b0;
         end else begin
-            precharge <= count_next < WIDTH'(TRACK_START);
-            track     <= count_next >= WIDTH'(TRACK_START) && count_next < WIDTH'(TRACK_END);
-            clk_en    <= enable_meta;
+            precharge <= count_next < WIDTH'(TRACK_START) || idle_next;
+            track     <= count_next >= WIDTH'(TRACK_START) && count_next < WIDTH'(TRACK_END) && !idle_next;
+            clk_en    <= enable_meta && !idle_next;
         end
     end
 
@@ -88,7 +131,7 @@ module sequencer #(
         if (!reset_n)
             ready <= 1'b0;
         else
-            ready <= count_next == WIDTH'(LAST);
+            ready <= count_next == WIDTH'(LAST) && !idle;
     end
 
 endmodule
