@@ -7,6 +7,7 @@ vdroop txdc vss pwl(0 {vdd} 2u {vdd} 12u {vdd-0.22})
 ven enable vss pwl(0 0 100n 0 101n {vdd})
 von on vss 1
 vtraffic traffic vss 1
+vlisten listen vss 0
 
 .control
 set num_threads=1

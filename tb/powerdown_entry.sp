@@ -8,6 +8,7 @@
 * a still rail.
 vtx txdc vss {vdd}
 vtraffic traffic vss pwl(0 1 3u 1 3.001u 0)
+vlisten listen vss 0
 ven enable vss pwl(0 0 100n 0 101n {vdd} 3.025u {vdd} 3.026u 0)
 von on vss pwl(0 1 3.025u 1 3.026u 0)
 

@@ -1,12 +1,12 @@
 * receiver on the rail, for the link and wake benches
 * The including deck defines tx_data (the rail steps) and drives txdc
 * (transmitter DC level with any droop), enable, on (the bench reference's
-* own enable) and traffic (1 while the transmitter and the ripple run, 0 for
-* a still rail).
+* own enable), traffic (1 while the transmitter and the ripple run, 0 for
+* a still rail) and listen.
 
 .include $ROOT/tb/supply.inc
 .include $ROOT/spice/kea_rail.spice
-.include $ROOT/tb/sequencer.inc
+.include $ROOT/tb/logic.inc
 
 * transmitter data steps
 xtx tx_steps txdc tx_data

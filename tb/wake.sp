@@ -12,6 +12,7 @@ vdroop txdc vss pwl(0 {vdd} 275.5n {vdd} 10.2755u {vdd-0.22})
 ven enable vss pwl(0 0 275.5n 0 276.5n {vdd})
 von on vss 1
 vtraffic traffic vss 1
+vlisten listen vss 0
 
 .control
 set num_threads=1

@@ -8,6 +8,7 @@ vtx txdc vss {vdd}
 ven enable vss pwl(0 0 275.5n 0 276.5n {vdd})
 von on vss 1
 vtraffic traffic vss 1
+vlisten listen vss 0
 
 .control
 set num_threads=1

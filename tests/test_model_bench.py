@@ -123,12 +123,15 @@ def test_kit_cells_copies_named_subcircuits(tmp_path):
 
 # Co-simulator placement
 
-SEQUENCER_VVP = ROOT / "build" / "rtl" / "sequencer.vvp"
+LOGIC_VVP = ROOT / "build" / "rtl" / "kea_logic.vvp"
 
-COSIM_DECK = """* sequencer alone through d_cosim
+COSIM_DECK = """* logic top alone through d_cosim
 .param vdd=1.8
-{sequencer}
+{logic}
+vgnd vss 0 0
 vclk clk_seq 0 pulse(0 1.8 0 1n 1n 24n 50n)
+vlisten listen 0 0
+vrx rx_data 0 0
 vrst rst_n 0 pwl(0 0 20n 0 21n 1.8)
 ven enable 0 pwl(0 0 100n 0 101n 1.8)
 .control
@@ -167,14 +170,14 @@ def test_cosimulator_failed_reads_the_warnings():
 
 
 def run_cosim_deck(root, run, place):
-    # Build the deck from the project's own sequencer include, under root
-    if not SEQUENCER_VVP.is_file():
-        pytest.fail(f"{SEQUENCER_VVP} is missing; run make all first")
-    program = root / "build" / "rtl" / "sequencer.vvp"
+    # Build the deck from the project's own logic include, under root
+    if not LOGIC_VVP.is_file():
+        pytest.fail(f"{LOGIC_VVP} is missing; run make all first")
+    program = root / "build" / "rtl" / "kea_logic.vvp"
     program.parent.mkdir(parents=True)
-    program.write_bytes(SEQUENCER_VVP.read_bytes())
-    sequencer = (ROOT / "tb" / "sequencer.inc").read_text().replace("$ROOT", str(root))
-    text = COSIM_DECK.format(sequencer=sequencer)
+    program.write_bytes(LOGIC_VVP.read_bytes())
+    logic = (ROOT / "tb" / "logic.inc").read_text().replace("$ROOT", str(root))
+    text = COSIM_DECK.format(logic=logic)
     if place:
         text = model_bench.place_cosimulators(text, run)
     (run / "cosim.sp").write_text(text)
