@@ -1,13 +1,15 @@
-# PRBS7 stimulus
+# PRBS7 and frame stimulus
 
 STIM_DIR := $(BUILD)/stim
 
 .PHONY: stim test-cases
 all: stim
 
-stim: $(STIM_DIR)/tx_data.spice $(STIM_DIR)/prbs7.json
+STIM_FILES := $(addprefix $(STIM_DIR)/,tx_data.spice prbs7.json frames.spice frames.json)
 
-$(STIM_DIR)/tx_data.spice $(STIM_DIR)/prbs7.json &: kea_rail/stimulus.py
+stim: $(STIM_FILES)
+
+$(STIM_FILES) &: kea_rail/stimulus.py kea_rail/frame.py
 	$(PYTHON) -m kea_rail.stimulus --out $(STIM_DIR)
 
 # Rewrite the committed eye counter waveforms after a stimulus change

@@ -18,7 +18,7 @@ import pytest  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kea_rail import eye, stimulus  # noqa: E402
+from kea_rail import eye, frame, stimulus  # noqa: E402
 
 BITS = stimulus.prbs7(stimulus.BIT_COUNT)
 LEVELS = stimulus.manchester(BITS)
@@ -142,8 +142,10 @@ def test_pwl_ramps_and_levels(written):
     assert np.allclose(np.interp(middles, times, volts), 0.075 * np.array(LEVELS))
 
 
-def test_ngspice_reads_pwl(written, tmp_path):
+@pytest.mark.parametrize("name, stop_us", [("tx_data.spice", 16), ("frames.spice", 9.6)])
+def test_ngspice_reads_pwl(written, tmp_path, name, stop_us):
     out, _ = written
+    levels = LEVELS if name == "tx_data.spice" else stimulus.frames_levels()
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
 
@@ -151,14 +153,14 @@ def test_ngspice_reads_pwl(written, tmp_path):
     deck = tmp_path / "pwl_check.spice"
     wave = tmp_path / "pwl_check.dat"
     deck.write_text(f"""* tx_data read-back check
-.include {out / 'tx_data.spice'}
+.include {out / name}
 x1 p 0 tx_data
 r1 p 0 1k
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 16u
+tran 1n {stop_us}u
 wrdata {wave} v(p)
 .endc
 .end
@@ -170,8 +172,78 @@ wrdata {wave} v(p)
 
     # Check levels and the first ramp
     data = eye.read_wave(wave, ("v(p)",))
-    middles = (np.arange(len(LEVELS)) + 0.5) * 50e-9
-    assert np.allclose(np.interp(middles, data["time"], data["v(p)"]), 0.075 * np.array(LEVELS),
+    middles = (np.arange(len(levels)) + 0.5) * 50e-9
+    assert np.allclose(np.interp(middles, data["time"], data["v(p)"]), 0.075 * np.array(levels),
                        atol=1e-6)
     assert np.interp([50e-9, 51e-9, 52e-9], data["time"], data["v(p)"]) == pytest.approx(
         [0.075, 0.0, -0.075], abs=1e-6)
+
+
+# Frames bench
+
+FRAME_LEVELS = stimulus.frames_levels()
+
+
+def test_frames_layout():
+    assert len(FRAME_LEVELS) == stimulus.FRAMES_HALVES == 192
+    assert stimulus.FRAMES_HALVES * 50e-9 == pytest.approx(stimulus.FRAMES_STOP_S)
+    assert FRAME_LEVELS[:32] == [1, -1] * 16
+    assert FRAME_LEVELS[96:112] == [1, -1] * 8
+    assert FRAME_LEVELS[176:] == [1, -1] * 8
+
+    # Each sync opens where the constants say, and the check closes 64 half-symbols on
+    sync = [1 if half else -1 for half in frame.SYNC]
+    for first, last, start, end in zip(stimulus.FRAME_SYNC_FIRST, stimulus.FRAME_CHECK_LAST,
+                                       stimulus.FRAME_SYNC_START_S, stimulus.FRAME_CHECK_END_S):
+        assert FRAME_LEVELS[first:first + 16] == sync
+        assert last - first + 1 == frame.FRAME_HALVES
+        assert first * 50e-9 == pytest.approx(start)
+        assert (last + 1) * 50e-9 == pytest.approx(end)
+
+
+def test_frames_fields():
+    assert stimulus.FRAME_ADDRESSES == (0x25, 0xA5)
+    assert stimulus.FRAME_COMMANDS == (0x3C, 0xC3)
+    for address, command, check, first in zip(stimulus.FRAME_ADDRESSES, stimulus.FRAME_COMMANDS,
+                                              stimulus.FRAME_CHECKS, stimulus.FRAME_SYNC_FIRST):
+        assert check == frame.crc8((address, command))
+        halves = [1 if level > 0 else 0 for level in FRAME_LEVELS[first + 16:first + 64]]
+        expected = frame.manchester_halves(frame.field_bits(address) + frame.field_bits(command)
+                                           + frame.field_bits(check))
+        assert halves == expected
+
+
+def test_frames_record(written):
+    out, _ = written
+    record = json.loads((out / "frames.json").read_text())
+    assert record["half_symbol_s"] == 5e-8
+    assert record["edge_s"] == 2e-9
+    assert record["levels"] == FRAME_LEVELS
+    assert record["own_address"] == 0xA5
+    assert record["frames"] == [
+        {"address": 0x25, "command": 0x3C, "check": 0x5B, "sync_first_half": 32,
+         "check_last_half": 95, "accept": False},
+        {"address": 0xA5, "command": 0xC3, "check": 0x1E, "sync_first_half": 112,
+         "check_last_half": 175, "accept": True},
+    ]
+
+
+def test_frames_subcircuit(written):
+    out, _ = written
+    lines = (out / "frames.spice").read_text().splitlines()
+    assert "kea_rail/stimulus.py" in lines[0] and lines[0].startswith("* tx_data:")
+    assert lines[1] == ".subckt tx_data pos neg"
+    assert lines[2].startswith("v1 pos neg pwl(")
+    assert lines[-1] == ".ends tx_data"
+
+    # Ramps of 2 ns on boundaries, 150 mV steps, levels as recorded
+    times, volts = pwl_of(out / "frames.spice")
+    assert np.all(np.diff(times) > 0)
+    assert times[-1] == pytest.approx(9.6e-6)
+    ramps = np.flatnonzero(np.diff(volts) != 0)
+    assert np.allclose((times[ramps + 1] - times[ramps]) * 1e9, 2.0)
+    assert np.allclose(np.abs(np.diff(volts)[ramps]), 0.15)
+    changes = [k for k in range(1, len(FRAME_LEVELS)) if FRAME_LEVELS[k] != FRAME_LEVELS[k - 1]]
+    assert np.allclose(times[ramps] * 1e9, 50.0 * np.array(changes))
+    middles = (np.arange(len(FRAME_LEVELS)) + 0.5) * 50e-9
+    assert np.allclose(np.interp(middles, times, volts), 0.075 * np.array(FRAME_LEVELS))
