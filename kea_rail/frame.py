@@ -53,7 +53,7 @@ def distance(first, second):
 
 
 def data_windows(length=len(SYNC)):
-    # Every window of valid Manchester data, at the symbol phase and half a symbol off it
+    # Take every window of valid Manchester data, on the symbol phase and half a symbol off it
     for bits in itertools.product((0, 1), repeat=length // 2 + 1):
         halves = manchester_halves(bits)
         yield tuple(halves[:length])
