@@ -5,6 +5,8 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
+from kea_rail import frame
+
 
 @dataclass(frozen=True)
 class Parameters:
@@ -139,6 +141,20 @@ def error_probabilities(step_v, conditions, parameters):
 
 def error_rate(step_v, conditions, parameters):
     return float(np.mean(error_probabilities(step_v, conditions, parameters)))
+
+
+def frame_error_rate(step_v, conditions, parameters):
+    # Chance that any decided half-symbol is wrong, kept exact for tiny rates
+    probabilities = error_probabilities(step_v, conditions, parameters)
+    with np.errstate(divide="ignore"):
+        return float(-np.expm1(np.sum(np.log1p(-probabilities))))
+
+
+def frame_conditions(address, command, preamble_bits=16, **changes):
+    # Decide a frame from its sync to its check, after its own preamble
+    halves = frame.frame_half_symbols(address, command, preamble_bits)
+    levels = tuple(1 if half else -1 for half in halves)
+    return Conditions(levels, 2 * preamble_bits, frame.FRAME_HALVES, **changes)
 
 
 def nominal(parameters):

@@ -180,3 +180,69 @@ def test_pattern_window_is_checked():
 def test_record_keeps_every_parameter():
     parameters = plain(ls_ripple_gain=0.9 - 0.2j, decide_response=0.85j, offset_v=1e-3)
     assert model.from_record(model.to_record(parameters)) == parameters
+
+
+# Frame error rate
+
+def frame_still(**changes):
+    values = dict(droop_slope_v_s=0.0, ripple_v=0.0)
+    values.update(changes)
+    return model.frame_conditions(0xA5, 0xC3, **values)
+
+
+def test_frame_conditions_decide_sync_to_check():
+    conditions = frame_still()
+    assert (conditions.first_half, conditions.count) == (32, 64)
+    assert conditions.levels[:32] == (1, -1) * 16
+    assert conditions.levels[32:48] == (1, 1, 1, -1, 1, 1, -1, 1, -1, -1, -1, 1, 1, -1, -1, -1)
+    assert len(conditions.levels) == 96
+
+
+def test_sync_runs_raise_the_minimum_step():
+    parameters = plain(tau_s=0.7e-6, decide_pole_hz=20e6)
+    alternating = model.minimum_step(still(levels=(1, -1) * 48, first=32, count=64), parameters)
+    assert model.minimum_step(frame_still(), parameters) > alternating
+
+
+def test_frame_error_rate_without_noise():
+    parameters = plain(tau_s=0.7e-6, decide_pole_hz=20e6)
+    conditions = frame_still()
+    vmin = model.minimum_step(conditions, parameters)
+    assert 0 < vmin < 0.1
+    assert model.frame_error_rate(vmin * 1.01, conditions, parameters) == 0.0
+    assert model.frame_error_rate(vmin * 0.99, conditions, parameters) == 1.0
+    assert model.frame_error_rate(vmin * 0.5, conditions, parameters) == 1.0
+
+
+def test_frame_error_rate_rises_as_the_step_falls():
+    parameters = plain(tau_s=0.7e-6, decide_pole_hz=20e6, noise_v=2e-3)
+    conditions = frame_still()
+    steps = np.arange(0.15, 0.0, -0.002)
+    rates = np.array([model.frame_error_rate(step, conditions, parameters) for step in steps])
+    assert rates[0] < 1e-12 and rates[-1] > 0.99
+    assert np.all(np.diff(rates) >= 0)
+    inside = (rates > 1e-300) & (rates < 1)
+    assert np.all(np.diff(rates[inside]) > 0)
+
+
+@pytest.mark.parametrize("step", [0.03, 0.06, 0.1])
+def test_frame_error_rate_of_equal_half_symbols(step):
+    # A tracker far slower than the frame and a settled decide path give every margin alike
+    parameters = plain(tau_s=1e12, noise_v=10e-3)
+    conditions = frame_still()
+    probabilities = model.error_probabilities(step, conditions, parameters)
+    assert 1e-6 < probabilities.max() < 0.2
+    assert np.ptp(probabilities) <= 1e-9 * probabilities.max()
+    p = probabilities[0]
+    expected = -math.expm1(64 * math.log1p(-p))
+    assert model.frame_error_rate(step, conditions, parameters) == pytest.approx(expected, rel=1e-9)
+    assert expected == pytest.approx(1 - (1 - p) ** 64, rel=1e-6)
+
+
+@pytest.mark.parametrize("step", [0.02, 0.04, 0.06])
+def test_frame_error_rate_exceeds_the_half_symbol_rate(step):
+    parameters = plain(tau_s=0.7e-6, decide_pole_hz=20e6, noise_v=2e-3)
+    conditions = frame_still()
+    half_rate = model.error_rate(step, conditions, parameters)
+    assert 0 < half_rate < 1
+    assert model.frame_error_rate(step, conditions, parameters) > half_rate
