@@ -8,6 +8,7 @@ curves: $(addprefix $(CURVES_DIR)/,$(addsuffix /model.json,$(CURVES_CORNERS))) $
 	$(PYTHON) tools/plot_curves.py --runs $(CURVES_DIR) --offset $(CURVES_DIR)/offset/values.csv --out doc/plots \
 	    --label "model bench and offset run, signoff sim of commit $(RUN_COMMIT)"
 	mv doc/plots/error_curves.csv doc/error_curves.csv
+	mv doc/plots/frame_error_curves.csv doc/frame_error_curves.csv
 
 # One model bench a corner, each on its own core
 $(CURVES_DIR)/%/model.json: stim rtl layout

@@ -273,7 +273,7 @@ is on the pending list.
 | rtl/ | the wake-up sequencer |
 | flow/ | the sequencer's configuration and script for the stock OpenROAD flow |
 | tb/ | ngspice testbenches, the model bench's decks (tb/model) and the sequencer's SystemVerilog testbenches |
-| kea_rail/ | the PRBS7 stimulus writer, the error counter, the error model and its bench, and the sequencer bench's runner |
+| kea_rail/ | the command frame, the stimulus writer for the PRBS7 and frames benches, the error and frame counters, the error model and its bench, and the sequencer bench's runner |
 | tools/ | the sizing table generator (`make tables`), the kit-cell netlist writer, the matched-net capacitance reader (`make core-match`) and the plot scripts |
 | doc/ | datasheet, design review, crossing runs, sizing tables, error-rate table and design notes |
 | crossings/ | the configuration of the crossing runs, outside CI |
