@@ -8,7 +8,7 @@ SYNC = (1, 1, 1, 0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 0, 0, 0)
 PREAMBLE_BITS = 8
 FIELD_BITS = 8
 CRC_POLYNOMIAL = 0x07
-OWN_ADDRESS = 0xA5
+OWN_ADDRESS = 0xA6
 
 # Sync, address, command and check, in half-symbols
 FRAME_HALVES = len(SYNC) + 2 * 3 * FIELD_BITS

@@ -16,20 +16,23 @@ LINK_FIRST_HALF = 40
 LINK_COUNT = 2 * PERIOD_BITS
 GENERATOR = "kea_rail/stimulus.py"
 
-# Frames bench: a long preamble, a frame to another address, a short
+# Frames bench: a long preamble, a frame to another address, a second
 # preamble, a frame to the macro's own address and a closing run of ones
+# The address and command to the macro read differently with their bits
+# reversed, so a bus wired in the wrong order fails, and the other address
+# differs from the macro's own in its top bit alone.
 FRAMES_LEAD_BITS = 16
-FRAMES_GAP_BITS = 8
+FRAMES_GAP_BITS = 28
 FRAMES_TAIL_BITS = 8
-FRAME_ADDRESSES = (0x25, frame.OWN_ADDRESS)
-FRAME_COMMANDS = (0x3C, 0xC3)
-FRAME_CHECKS = (0x5B, 0x1E)
-FRAME_SYNC_FIRST = (32, 112)
-FRAME_CHECK_LAST = (95, 175)
-FRAME_SYNC_START_S = (1.6e-6, 5.6e-6)
-FRAME_CHECK_END_S = (4.8e-6, 8.8e-6)
-FRAMES_HALVES = 192
-FRAMES_STOP_S = 9.6e-6
+FRAME_ADDRESSES = (0x26, frame.OWN_ADDRESS)
+FRAME_COMMANDS = (0x3C, 0x4B)
+FRAME_CHECKS = (0x64, 0x90)
+FRAME_SYNC_FIRST = (32, 152)
+FRAME_CHECK_LAST = (95, 215)
+FRAME_SYNC_START_S = (1.6e-6, 7.6e-6)
+FRAME_CHECK_END_S = (4.8e-6, 10.8e-6)
+FRAMES_HALVES = 232
+FRAMES_STOP_S = 11.6e-6
 
 
 def prbs7(count, seed=0x7F):

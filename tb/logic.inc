@@ -14,13 +14,13 @@
 * transient analysis and no reset.
 .model logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kea_logic.vvp"]
 
-* strap the address to A5 and hold wake_ack low
+* strap the address to A6 and hold wake_ack low
 vaddr_high addr_high vss {vdd}
 vaddr_low addr_low vss 0
 
 * read the inputs, a bus most significant bit first
 alogic_in [clk_seq rst_n enable listen addr_low rx_data
-+ addr_high addr_low addr_high addr_low addr_low addr_high addr_low addr_high]
++ addr_high addr_low addr_high addr_low addr_low addr_high addr_high addr_low]
 + [logic_clk_d logic_rst_n_d logic_enable_d logic_listen_d logic_wake_ack_d logic_rx_data_d
 + logic_addr7_d logic_addr6_d logic_addr5_d logic_addr4_d
 + logic_addr3_d logic_addr2_d logic_addr1_d logic_addr0_d] logic_in

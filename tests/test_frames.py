@@ -90,7 +90,10 @@ RAMP = 1e-9
 GRID = 10e-9
 NAMES = ("time", "v(vccd)", "v(enable)", "v(ready)", "v(cmd_valid)", "v(wake_cpu)") + tuple(
     f"v(cmd{bit})" for bit in range(7, -1, -1))
-ANSWER = (OWN_END + 1.5 * HALF, HALF, 0xC3)
+OWN_COMMAND = stimulus.FRAME_COMMANDS[1]
+OTHER_COMMAND = stimulus.FRAME_COMMANDS[0]
+STOP = stimulus.FRAMES_STOP_S
+ANSWER = (OWN_END + 1.5 * HALF, HALF, OWN_COMMAND)
 
 
 def step(times, at):
@@ -104,7 +107,7 @@ def high_during(times, spans):
     return np.clip(fraction, 0.0, 1.0)
 
 
-def waveform(path, pulses=(ANSWER,), wake_at=OWN_END + 2 * HALF, wake_drop=None, stop=9.6e-6,
+def waveform(path, pulses=(ANSWER,), wake_at=OWN_END + 2 * HALF, wake_drop=None, stop=STOP,
              ready_at=1.0e-6, drop=(), swap_rows=False, bus_lead=20e-9):
     # Each pulse is (rise, width, command), and the bus holds its command from bus_lead before it
     corners = [0.1e-6, stop]
@@ -169,15 +172,16 @@ def test_correct_run_scores_zero(tmp_path, record):
     assert result.returncode == 0
     assert result.stdout == "frame_missed = 0\nframe_false = 0\n"
     assert "enable at 0.1000 us, ready at 1.0000 us" in result.stderr
-    assert "cmd_valid 8.8750 to 8.9250 us, command 0xC3, answers a frame" in result.stderr
+    assert (f"cmd_valid {(OWN_END + 1.5 * HALF) * 1e6:.4f} to {(OWN_END + 2.5 * HALF) * 1e6:.4f} us, "
+            f"command 0x{OWN_COMMAND:02X}, answers a frame") in result.stderr
 
 
 @pytest.mark.parametrize("case, pulses, expected", [
     ("missing", (), (1, 0)),
-    ("wrong_command", ((OWN_END + 1.5 * HALF, HALF, 0x3C),), (1, 1)),
-    ("extra", (ANSWER, (7.0e-6, HALF, 0xC3)), (0, 1)),
-    ("other_address", ((OTHER_END + 1.5 * HALF, HALF, 0x3C), ANSWER), (0, 1)),
-    ("twice", (ANSWER, (OWN_END + 2.8 * HALF, 10e-9, 0xC3)), (0, 1)),
+    ("wrong_command", ((OWN_END + 1.5 * HALF, HALF, OTHER_COMMAND),), (1, 1)),
+    ("extra", (ANSWER, (7.0e-6, HALF, OWN_COMMAND)), (0, 1)),
+    ("other_address", ((OTHER_END + 1.5 * HALF, HALF, OTHER_COMMAND), ANSWER), (0, 1)),
+    ("twice", (ANSWER, (OWN_END + 2.8 * HALF, 10e-9, OWN_COMMAND)), (0, 1)),
     ("glitch_before_ready", ((0.5e-6, 2e-9, 0x00), ANSWER), (0, 1)),
 ])
 def test_pulse_counts(tmp_path, record, case, pulses, expected):
@@ -192,7 +196,7 @@ def test_pulse_counts(tmp_path, record, case, pulses, expected):
 ])
 def test_answer_window(tmp_path, record, delay_halves, expected):
     # Halving or doubling the three half-symbol window changes one of these
-    pulse = (OWN_END + delay_halves * HALF, 20e-9, 0xC3)
+    pulse = (OWN_END + delay_halves * HALF, 20e-9, OWN_COMMAND)
     wave = waveform(tmp_path / "window.dat", pulses=(pulse,), wake_at=OWN_END + 2.5 * HALF)
     assert counts(wave, record) == expected
 
@@ -201,8 +205,8 @@ def test_answer_window(tmp_path, record, delay_halves, expected):
     ("early", dict(wake_at=3.0e-6), (0, 1)),
     ("never", dict(wake_at=None), (1, 0)),
     ("late", dict(wake_at=OWN_END + 4 * HALF), (1, 0)),
-    ("dropped", dict(wake_drop=9.2e-6), (1, 0)),
-    ("early_and_dropped", dict(wake_at=2.0e-6, wake_drop=9.2e-6), (1, 1)),
+    ("dropped", dict(wake_drop=OWN_END + 6 * HALF), (1, 0)),
+    ("early_and_dropped", dict(wake_at=2.0e-6, wake_drop=OWN_END + 6 * HALF), (1, 1)),
 ])
 def test_wake_counts(tmp_path, record, case, wake, expected):
     assert counts(waveform(tmp_path / f"{case}.dat", **wake), record) == expected
@@ -210,8 +214,9 @@ def test_wake_counts(tmp_path, record, case, wake, expected):
 
 def test_command_bit_order(tmp_path):
     # 0x35 read with its bits reversed is 0xAC, and with its nibbles swapped 0x53
-    entries = [{"address": 0xA5, "command": 0x35, "check": frame.crc8((0xA5, 0x35)),
-                "sync_first_half": 112, "check_last_half": 175, "accept": True}]
+    entries = [{"address": 0xA6, "command": 0x35, "check": frame.crc8((0xA6, 0x35)),
+                "sync_first_half": stimulus.FRAME_SYNC_FIRST[1],
+                "check_last_half": stimulus.FRAME_CHECK_LAST[1], "accept": True}]
     path = tmp_path / "frames.json"
     path.write_text(json.dumps({"half_symbol_s": HALF, "frames": entries}))
     right = (OWN_END + HALF, HALF, 0x35)
@@ -222,7 +227,7 @@ def test_command_bit_order(tmp_path):
 
 
 def test_command_settling_after_the_rise(tmp_path, record):
-    # The bus reads 0x00 until 10 ns after cmd_valid rises, 0xC3 at the middle of the pulse
+    # The bus reads 0x00 until 10 ns after cmd_valid rises, the command at the middle of the pulse
     wave = waveform(tmp_path / "settling.dat", pulses=((6.0e-6, HALF, 0x00), ANSWER), bus_lead=-10e-9)
     assert counts(wave, record) == (0, 1)
 
@@ -243,10 +248,10 @@ def test_command_read_mid_pulse():
 
 @pytest.mark.parametrize("case, options, status, message", [
     ("missing_column", dict(drop=("v(cmd3)",)), 2, "lacks column v(cmd3)"),
-    ("short", dict(stop=8.94e-6, pulses=((OWN_END + 0.5 * HALF, 20e-9, 0xC3),),
+    ("short", dict(stop=OWN_END + 2.8 * HALF, pulses=((OWN_END + 0.5 * HALF, 20e-9, OWN_COMMAND),),
                    wake_at=OWN_END + HALF), 2, "before the last frame's"),
     ("time_backwards", dict(swap_rows=True), 2, "time does not increase"),
-    ("stuck_valid", dict(pulses=(ANSWER, (9.5e-6, None, 0xC3))), 3, "still high"),
+    ("stuck_valid", dict(pulses=(ANSWER, (STOP - 0.1e-6, None, OWN_COMMAND))), 3, "still high"),
     ("no_ready", dict(ready_at=None), 3, "ready never rises"),
 ])
 def test_bad_wave_fails(tmp_path, record, case, options, status, message):

@@ -142,7 +142,7 @@ def test_pwl_ramps_and_levels(written):
     assert np.allclose(np.interp(middles, times, volts), 0.075 * np.array(LEVELS))
 
 
-@pytest.mark.parametrize("name, stop_us", [("tx_data.spice", 16), ("frames.spice", 9.6)])
+@pytest.mark.parametrize("name, stop_us", [("tx_data.spice", 16), ("frames.spice", 11.6)])
 def test_ngspice_reads_pwl(written, tmp_path, name, stop_us):
     out, _ = written
     levels = LEVELS if name == "tx_data.spice" else stimulus.frames_levels()
@@ -185,11 +185,11 @@ FRAME_LEVELS = stimulus.frames_levels()
 
 
 def test_frames_layout():
-    assert len(FRAME_LEVELS) == stimulus.FRAMES_HALVES == 192
+    assert len(FRAME_LEVELS) == stimulus.FRAMES_HALVES == 232
     assert stimulus.FRAMES_HALVES * 50e-9 == pytest.approx(stimulus.FRAMES_STOP_S)
     assert FRAME_LEVELS[:32] == [1, -1] * 16
-    assert FRAME_LEVELS[96:112] == [1, -1] * 8
-    assert FRAME_LEVELS[176:] == [1, -1] * 8
+    assert FRAME_LEVELS[96:152] == [1, -1] * 28
+    assert FRAME_LEVELS[216:] == [1, -1] * 8
 
     # Each sync opens where the constants say, and the check closes 64 half-symbols on
     sync = [1 if half else -1 for half in frame.SYNC]
@@ -202,8 +202,8 @@ def test_frames_layout():
 
 
 def test_frames_fields():
-    assert stimulus.FRAME_ADDRESSES == (0x25, 0xA5)
-    assert stimulus.FRAME_COMMANDS == (0x3C, 0xC3)
+    assert stimulus.FRAME_ADDRESSES == (0x26, 0xA6)
+    assert stimulus.FRAME_COMMANDS == (0x3C, 0x4B)
     for address, command, check, first in zip(stimulus.FRAME_ADDRESSES, stimulus.FRAME_COMMANDS,
                                               stimulus.FRAME_CHECKS, stimulus.FRAME_SYNC_FIRST):
         assert check == frame.crc8((address, command))
@@ -219,12 +219,12 @@ def test_frames_record(written):
     assert record["half_symbol_s"] == 5e-8
     assert record["edge_s"] == 2e-9
     assert record["levels"] == FRAME_LEVELS
-    assert record["own_address"] == 0xA5
+    assert record["own_address"] == 0xA6
     assert record["frames"] == [
-        {"address": 0x25, "command": 0x3C, "check": 0x5B, "sync_first_half": 32,
+        {"address": 0x26, "command": 0x3C, "check": 0x64, "sync_first_half": 32,
          "check_last_half": 95, "accept": False},
-        {"address": 0xA5, "command": 0xC3, "check": 0x1E, "sync_first_half": 112,
-         "check_last_half": 175, "accept": True},
+        {"address": 0xA6, "command": 0x4B, "check": 0x90, "sync_first_half": 152,
+         "check_last_half": 215, "accept": True},
     ]
 
 
@@ -239,7 +239,7 @@ def test_frames_subcircuit(written):
     # Ramps of 2 ns on boundaries, 150 mV steps, levels as recorded
     times, volts = pwl_of(out / "frames.spice")
     assert np.all(np.diff(times) > 0)
-    assert times[-1] == pytest.approx(9.6e-6)
+    assert times[-1] == pytest.approx(11.6e-6)
     ramps = np.flatnonzero(np.diff(volts) != 0)
     assert np.allclose((times[ramps + 1] - times[ramps]) * 1e9, 2.0)
     assert np.allclose(np.abs(np.diff(volts)[ramps]), 0.15)

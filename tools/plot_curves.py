@@ -141,8 +141,11 @@ def main():
     figure.savefig(args.out / "error_vs_droop.png")
 
     # Frame error rate against step, for the frames bench's frame to the macro
+    # The droop starts with the preamble, so the tracker's lag has built up by
+    # the sync and the whole frame is decided on the ramp.
     address, command = stimulus.FRAME_ADDRESSES[1], stimulus.FRAME_COMMANDS[1]
-    frame_conditions = model.frame_conditions(address, command, stimulus.FRAMES_LEAD_BITS)
+    frame_conditions = model.frame_conditions(address, command, stimulus.FRAMES_LEAD_BITS,
+                                              droop_start_s=0.0)
     dies = {corner: (die, spread) for corner, (_, die, spread, _) in corners.items()}
     frame_table = frame_rows(dies, frame_conditions)
     figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=90)
