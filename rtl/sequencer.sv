@@ -26,7 +26,7 @@ module sequencer #(
     localparam int TRACK_END   = TRACK_START + N_TRACK;
     localparam int LAST        = TRACK_END + N_SETTLE;
     localparam int WIDTH       = $clog2(LAST + 1);
-    localparam int WINDOW_BITS = $clog2(N_LISTEN + 1);
+    localparam int WINDOW_BITS = $clog2(N_LISTEN + 2);
 
     logic             enable_meta;
     logic             enable_sync;
@@ -91,7 +91,8 @@ module sequencer #(
 
     // count the listen window in edges with ready high
     // Edge j after ready takes the correlator's sample of half-symbol j, so the
-    // window closes at edge N_LISTEN, on its last half-symbol.
+    // window closes at edge N_LISTEN, on its last half-symbol. The count steps
+    // once past N_LISTEN, so that a listen raised after the close never idles.
     always_comb
         idle_next = idle | (listen_sync & ~heard & ~sync_found & window == WINDOW_BITS'(N_LISTEN));
 
@@ -101,7 +102,7 @@ module sequencer #(
             heard  <= 1'b0;
             idle   <= 1'b0;
         end else begin
-            if (ready && window != WINDOW_BITS'(N_LISTEN))
+            if (ready && window != WINDOW_BITS'(N_LISTEN + 1))
                 window <= window + 1'b1;
             if (ready && sync_found)
                 heard <= 1'b1;

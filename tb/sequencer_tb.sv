@@ -7,11 +7,14 @@ module sequencer_check #(
     parameter string NAME     = "dut",
     parameter int    N_PRE    = 4,
     parameter int    N_TRACK  = 9,
-    parameter int    N_SETTLE = 1
+    parameter int    N_SETTLE = 1,
+    parameter int    N_LISTEN = 128
 ) (
     input logic clk,
     input logic rst_n,
-    input logic enable
+    input logic enable,
+    input logic listen,
+    input logic sync_found
 );
 
     localparam real SETTLE_NS = 0.2;
@@ -23,57 +26,88 @@ module sequencer_check #(
     localparam int TRACK_OFF = TRACK_ON + N_TRACK;
     localparam int READY_ON  = TRACK_OFF + N_SETTLE;
 
-    logic bias_en, precharge, track, clk_en, ready;
+    logic bias_en, precharge, track, clk_en, ready, idle;
 
     int  edges = 0;
     bit  ready_due = 1'b0;
+    int  window = 0;
+    bit  heard = 1'b0;
+    bit  idle_due = 1'b0;
+    bit  listen_first = 1'b0;
+    bit  listen_second = 1'b0;
     int  checks = 0;
     int  failures = 0;
     real last_check = -1.0;
 
-    string names[5] = '{"bias_en", "precharge", "track", "clk_en", "ready"};
+    string names[6] = '{"bias_en", "precharge", "track", "clk_en", "ready", "idle"};
 
     sequencer #(
-        .N_PRE(N_PRE), .N_TRACK(N_TRACK), .N_SETTLE(N_SETTLE)
+        .N_PRE(N_PRE), .N_TRACK(N_TRACK), .N_SETTLE(N_SETTLE), .N_LISTEN(N_LISTEN)
     ) dut (
-        .clk(clk), .rst_n(rst_n), .enable(enable),
-        .bias_en(bias_en), .precharge(precharge), .track(track), .clk_en(clk_en), .ready(ready)
+        .clk(clk), .rst_n(rst_n), .enable(enable), .listen(listen), .sync_found(sync_found),
+        .bias_en(bias_en), .precharge(precharge), .track(track), .clk_en(clk_en), .ready(ready),
+        .idle(idle)
     );
 
     // advance the model, restarting it on either reset
     always @(posedge clk)
-        if (rst_n === 1'b1 && enable === 1'b1 && edges <= READY_ON)
-            edges = edges + 1;
+        if (rst_n === 1'b1 && enable === 1'b1) begin
+            if (edges <= READY_ON)
+                edges = edges + 1;
 
-    // ready is due from the falling edge before edge READY_ON
+            // Window edge 0 is the first edge with ready high, and edge N_LISTEN
+            // closes it. A sync at any of these edges keeps the chain on.
+            if (ready_due) begin
+                if (window <= N_LISTEN && sync_found === 1'b1)
+                    heard = 1'b1;
+                if (window == N_LISTEN && listen_second && !heard)
+                    idle_due = 1'b1;
+                if (window <= N_LISTEN)
+                    window = window + 1;
+            end
+
+            // listen reaches the window through two flip-flops
+            listen_second = listen_first;
+            listen_first = listen === 1'b1;
+        end
+
+    // ready is due from the falling edge before edge READY_ON, until idle
     always @(negedge clk)
-        if (rst_n === 1'b1 && enable === 1'b1 && edges >= READY_ON - 1)
-            ready_due = 1'b1;
+        if (rst_n === 1'b1 && enable === 1'b1)
+            ready_due = edges >= READY_ON - 1 && !idle_due;
 
     always @(negedge rst_n or negedge enable) begin
         edges = 0;
         ready_due = 1'b0;
+        window = 0;
+        heard = 1'b0;
+        idle_due = 1'b0;
+        listen_first = 1'b0;
+        listen_second = 1'b0;
     end
 
-    function automatic logic [0:4] expected();
-        return {rst_n === 1'b1 && enable === 1'b1,
-                edges < TRACK_ON,
-                edges >= TRACK_ON && edges < TRACK_OFF,
-                edges >= SYNC_ON,
-                ready_due};
+    // Idle drops bias_en at once and clk_en and track at its edge, and holds
+    // precharge high.
+    function automatic logic [0:5] expected();
+        return {rst_n === 1'b1 && enable === 1'b1 && !idle_due,
+                edges < TRACK_ON || idle_due,
+                edges >= TRACK_ON && edges < TRACK_OFF && !idle_due,
+                edges >= SYNC_ON && !idle_due,
+                ready_due,
+                idle_due};
     endfunction
 
     // compare every output, once per time step
     task automatic check();
-        logic [0:4] got;
-        logic [0:4] want;
+        logic [0:5] got;
+        logic [0:5] want;
         if ($realtime == last_check)
             return;
         last_check = $realtime;
-        got  = {bias_en, precharge, track, clk_en, ready};
+        got  = {bias_en, precharge, track, clk_en, ready, idle};
         want = expected();
         checks = checks + 1;
-        for (int output_index = 0; output_index < 5; output_index++)
+        for (int output_index = 0; output_index < 6; output_index++)
             if (got[output_index] !== want[output_index]) begin
                 failures = failures + 1;
                 if (failures == PRINT_LIMIT + 1)
@@ -86,7 +120,8 @@ module sequencer_check #(
     endtask
 
     // check after every clock edge, input change and output change
-    always @(clk or rst_n or enable or bias_en or precharge or track or clk_en or ready)
+    always @(clk or rst_n or enable or listen or sync_found
+             or bias_en or precharge or track or clk_en or ready or idle)
         fork
             #SETTLE_NS check();
         join_none
@@ -98,10 +133,14 @@ module sequencer_tb;
 
     localparam real HALF_PERIOD_NS = 25.0;
     localparam real GATE_DELAY_NS  = 0.1;
-    localparam int  CYCLE_LIMIT    = 200000;
+    localparam int  CYCLE_LIMIT    = 500000;
 
     // longest sequence among the instances below, plus margin
     localparam int  RUN_EDGES = 2 + 9 + 17 + 4 + 4;
+
+    // latest close of a listen window among them, plus margin
+    localparam int  LISTEN_EDGES = 2 + 9 + 17 + 4 + 128 + 6;
+    localparam int  NEVER = LISTEN_EDGES + 1;
 
     // enable to ready at the design counts, in periods: the falling edge
     // before edge 2 + N_PRE + N_TRACK + N_SETTLE
@@ -110,6 +149,8 @@ module sequencer_tb;
     logic  clk = 1'b0;
     logic  rst_n = 1'b0;
     logic  enable = 1'b0;
+    logic  listen = 1'b0;
+    logic  sync_found = 1'b0;
     logic  clk_seq;
     string scenario = "power-up";
     int    cycles = 0;
@@ -124,14 +165,31 @@ module sequencer_tb;
     assign #GATE_DELAY_NS clk_seq = clk & enable;
 
     // free-running and gated clocks, at the design counts and at others
-    sequencer_check #(.NAME("free")) free (.clk(clk), .rst_n(rst_n), .enable(enable));
-    sequencer_check #(.NAME("gated")) gated (.clk(clk_seq), .rst_n(rst_n), .enable(enable));
-    sequencer_check #(.NAME("short_free"), .N_PRE(1), .N_TRACK(3), .N_SETTLE(1))
-        short_free (.clk(clk), .rst_n(rst_n), .enable(enable));
-    sequencer_check #(.NAME("short_gated"), .N_PRE(1), .N_TRACK(3), .N_SETTLE(1))
-        short_gated (.clk(clk_seq), .rst_n(rst_n), .enable(enable));
-    sequencer_check #(.NAME("long_gated"), .N_PRE(9), .N_TRACK(17), .N_SETTLE(4))
-        long_gated (.clk(clk_seq), .rst_n(rst_n), .enable(enable));
+    sequencer_check #(.NAME("free")) free (
+        .clk(clk), .rst_n(rst_n), .enable(enable), .listen(listen), .sync_found(sync_found));
+    sequencer_check #(.NAME("gated")) gated (
+        .clk(clk_seq), .rst_n(rst_n), .enable(enable), .listen(listen), .sync_found(sync_found));
+    sequencer_check #(.NAME("short_free"), .N_PRE(1), .N_TRACK(3), .N_SETTLE(1)) short_free (
+        .clk(clk), .rst_n(rst_n), .enable(enable), .listen(listen), .sync_found(sync_found));
+    sequencer_check #(.NAME("short_gated"), .N_PRE(1), .N_TRACK(3), .N_SETTLE(1)) short_gated (
+        .clk(clk_seq), .rst_n(rst_n), .enable(enable), .listen(listen), .sync_found(sync_found));
+    sequencer_check #(.NAME("long_gated"), .N_PRE(9), .N_TRACK(17), .N_SETTLE(4)) long_gated (
+        .clk(clk_seq), .rst_n(rst_n), .enable(enable), .listen(listen), .sync_found(sync_found));
+
+    // short listen windows
+    sequencer_check #(.NAME("window_free"), .N_LISTEN(4)) window_free (
+        .clk(clk), .rst_n(rst_n), .enable(enable), .listen(listen), .sync_found(sync_found));
+    sequencer_check #(.NAME("window_gated"), .N_LISTEN(4)) window_gated (
+        .clk(clk_seq), .rst_n(rst_n), .enable(enable), .listen(listen), .sync_found(sync_found));
+    sequencer_check #(.NAME("short_window_free"), .N_PRE(1), .N_TRACK(3), .N_SETTLE(1),
+                      .N_LISTEN(2)) short_window_free (
+        .clk(clk), .rst_n(rst_n), .enable(enable), .listen(listen), .sync_found(sync_found));
+    sequencer_check #(.NAME("short_window_gated"), .N_PRE(1), .N_TRACK(3), .N_SETTLE(1),
+                      .N_LISTEN(2)) short_window_gated (
+        .clk(clk_seq), .rst_n(rst_n), .enable(enable), .listen(listen), .sync_found(sync_found));
+    sequencer_check #(.NAME("one_window_gated"), .N_PRE(1), .N_TRACK(3), .N_SETTLE(1),
+                      .N_LISTEN(1)) one_window_gated (
+        .clk(clk_seq), .rst_n(rst_n), .enable(enable), .listen(listen), .sync_found(sync_found));
 
     // stop a run that never ends
     always @(posedge clk) begin
@@ -146,15 +204,57 @@ module sequencer_tb;
         #offset_ns;
     endtask
 
-    task automatic idle();
+    task automatic power_down();
         enable = 1'b0;
         rst_n  = 1'b1;
         repeat (3) @(posedge clk);
     endtask
 
+    // Drive listen and sync_found for the next edges, counted from 1, each
+    // edge's values set 30 ns after the edge before
+    task automatic drive_edges(int count, int listen_from, int listen_to, int sync_edge);
+        for (int edge_index = 1; edge_index <= count; edge_index++) begin
+            listen = edge_index >= listen_from && edge_index < listen_to;
+            sync_found = edge_index == sync_edge;
+            after_edge(30.0);
+        end
+        sync_found = 1'b0;
+    endtask
+
+    // Raise enable while the clock is low, so every instance counts the same
+    // edges, and run one listen window
+    task automatic listen_case(int listen_from, int listen_to, int sync_edge);
+        power_down();
+        listen = listen_from <= 0 && listen_to > 0;
+        after_edge(30.0);
+        enable = 1'b1;
+        drive_edges(LISTEN_EDGES, listen_from, listen_to, sync_edge);
+        listen = 1'b0;
+    endtask
+
+    // Go idle, drop enable or rst_n, and run the window again
+    task automatic break_idle(bit by_reset, real offset_ns, real width_ns, int listen_to,
+                              int sync_edge);
+        power_down();
+        listen = 1'b1;
+        after_edge(30.0);
+        enable = 1'b1;
+        drive_edges(LISTEN_EDGES, 0, NEVER, 0);
+        after_edge(offset_ns);
+        if (by_reset)
+            rst_n = 1'b0;
+        else
+            enable = 1'b0;
+        #width_ns;
+        rst_n  = 1'b1;
+        enable = 1'b1;
+        drive_edges(LISTEN_EDGES, 0, listen_to, sync_edge);
+        listen = 1'b0;
+    endtask
+
     // Start a sequence, break it after some edges and let it finish again
     task automatic interrupt(bit by_reset, int edges, real offset_ns, real width_ns);
-        idle();
+        power_down();
         after_edge(7.5);
         enable = 1'b1;
         repeat (edges) @(posedge clk);
@@ -211,7 +311,7 @@ module sequencer_tb;
         // enable raised at each offset from the clock edge
         foreach (offsets[index]) begin
             $sformat(scenario, "enable raised %.1f ns after an edge", offsets[index]);
-            idle();
+            power_down();
             after_edge(offsets[index]);
             enable = 1'b1;
             repeat (RUN_EDGES) @(posedge clk);
@@ -222,7 +322,7 @@ module sequencer_tb;
             foreach (short_widths[width]) begin
                 $sformat(scenario, "enable high for %.1f ns from %.1f ns after an edge",
                          short_widths[width], offsets[index]);
-                idle();
+                power_down();
                 after_edge(offsets[index]);
                 enable = 1'b1;
                 #(short_widths[width]);
@@ -244,7 +344,7 @@ module sequencer_tb;
         // both low, lifted in either order
         for (int edges = 0; edges <= RUN_EDGES; edges += 3) begin
             $sformat(scenario, "enable then rst_n low after edge %0d, rst_n lifted first", edges);
-            idle();
+            power_down();
             after_edge(7.5);
             enable = 1'b1;
             repeat (edges) @(posedge clk);
@@ -257,7 +357,7 @@ module sequencer_tb;
             repeat (RUN_EDGES) @(posedge clk);
 
             $sformat(scenario, "rst_n then enable low after edge %0d, enable lifted first", edges);
-            idle();
+            power_down();
             after_edge(7.5);
             enable = 1'b1;
             repeat (edges) @(posedge clk);
@@ -272,19 +372,64 @@ module sequencer_tb;
 
         // rst_n pulsed while enable is low
         scenario = "rst_n pulsed with enable low";
-        idle();
+        power_down();
         after_edge(12.5);
         rst_n = 1'b0;
         after_edge(12.5);
         rst_n = 1'b1;
         repeat (3) @(posedge clk);
 
+        // listen high through an empty window
+        $display("sequencer_tb: listen window cases from cycle %0d", cycles);
+        scenario = "listen high, no sync";
+        listen_case(0, NEVER, 0);
+
+        // one sync at each edge around the instances' ready edges and window closes
+        for (int sync_edge = 1; sync_edge <= LISTEN_EDGES; sync_edge++) begin
+            if (sync_edge > RUN_EDGES && sync_edge <= LISTEN_EDGES - RUN_EDGES)
+                continue;
+            $sformat(scenario, "listen high, sync at edge %0d", sync_edge);
+            listen_case(0, NEVER, sync_edge);
+        end
+
+        // listen rising, falling and pulsed at each of those edges
+        for (int listen_edge = 1; listen_edge <= LISTEN_EDGES; listen_edge++) begin
+            if (listen_edge > RUN_EDGES && listen_edge <= LISTEN_EDGES - RUN_EDGES)
+                continue;
+            $sformat(scenario, "listen rising at edge %0d", listen_edge);
+            listen_case(listen_edge, NEVER, 0);
+            $sformat(scenario, "listen falling at edge %0d", listen_edge);
+            listen_case(0, listen_edge, 0);
+            $sformat(scenario, "listen high for edge %0d alone", listen_edge);
+            listen_case(listen_edge, listen_edge + 1, 0);
+        end
+
+        // enable or rst_n low while idle, then listen kept, dropped, or a sync
+        for (int by_reset = 0; by_reset < 2; by_reset++)
+            foreach (break_offsets[index])
+                foreach (low_widths[width]) begin
+                    $sformat(scenario, "%s low for %.1f ns, %.1f ns after an edge while idle",
+                             by_reset ? "rst_n" : "enable", low_widths[width],
+                             break_offsets[index]);
+                    break_idle(by_reset, break_offsets[index], low_widths[width], NEVER, 0);
+                    $sformat(scenario, "%s low for %.1f ns while idle, then listen low",
+                             by_reset ? "rst_n" : "enable", low_widths[width]);
+                    break_idle(by_reset, break_offsets[index], low_widths[width], 1, 0);
+                    $sformat(scenario, "%s low for %.1f ns while idle, then a sync",
+                             by_reset ? "rst_n" : "enable", low_widths[width]);
+                    break_idle(by_reset, break_offsets[index], low_widths[width], NEVER, 20);
+                end
+
         // collect the counts
         #1;
         checks = checks + free.checks + gated.checks + short_free.checks
-                 + short_gated.checks + long_gated.checks;
+                 + short_gated.checks + long_gated.checks + window_free.checks
+                 + window_gated.checks + short_window_free.checks + short_window_gated.checks
+                 + one_window_gated.checks;
         failures = failures + free.failures + gated.failures + short_free.failures
-                   + short_gated.failures + long_gated.failures;
+                   + short_gated.failures + long_gated.failures + window_free.failures
+                   + window_gated.failures + short_window_free.failures
+                   + short_window_gated.failures + one_window_gated.failures;
         $display("sequencer_tb: %0d cycles", cycles);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
