@@ -21,6 +21,7 @@ module correlator #(
     localparam int FRAME_BITS = 24;
 
     logic                  reset_n;
+    logic                  command_reset_n;
     logic                  wake_reset_n;
     logic                  sample;
     logic [15:0]           recent;
@@ -50,6 +51,12 @@ module correlator #(
     // stops.
     always_comb reset_n = rst_n & enable;
     always_comb wake_reset_n = rst_n & ~wake_ack;
+
+    // The command's reset is rst_n alone, and it too passes through always_comb,
+    // so that a rst_n already low at time zero gives the falling edge that the
+    // register waits for. Without it the command stays unknown while the clock
+    // is stopped.
+    always_comb command_reset_n = rst_n;
 
     // sample from the first half-symbol that ready vouches for
     always_ff @(posedge clk or negedge reset_n) begin
@@ -113,8 +120,8 @@ module correlator #(
     end
 
     // hold the last command
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(posedge clk or negedge command_reset_n) begin
+        if (!command_reset_n)
             cmd <= '0;
         else if (accept)
             cmd <= frame_next[15:8];
