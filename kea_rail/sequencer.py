@@ -1,4 +1,4 @@
-# Sequencer logic benches
+# Logic benches in Icarus
 
 import argparse
 import os
@@ -10,23 +10,34 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = ROOT / "rtl" / "sequencer.sv"
+RTL = ROOT / "rtl"
+RTL_FILES = ("sequencer.sv", "correlator.sv", "kea_logic.sv")
 
-# bench top, source and the count it reports
-BENCHES = (
-    ("sequencer_tb", ROOT / "tb" / "sequencer_tb.sv", "failures"),
-    ("sequencer_reset_tb", ROOT / "tb" / "sequencer_reset_tb.sv", "unknown_outputs"),
-)
+# bench top, source and the counts it reports, for each command bench
+BENCHES = {
+    "sequencer": (
+        ("sequencer_tb", ROOT / "tb" / "sequencer_tb.sv", ("failures",)),
+        ("sequencer_reset_tb", ROOT / "tb" / "sequencer_reset_tb.sv", ("unknown_outputs",)),
+    ),
+    "correlator": (
+        ("kea_logic_tb", ROOT / "tb" / "kea_logic_tb.sv", ("missed_frames", "false_wakes")),
+    ),
+}
 
-# Each bench stops itself after a fixed number of cycles and takes seconds.
-# This limit only catches a hung simulator, and reaching it fails the run.
+# Each bench stops itself after a fixed number of cycles and takes under a
+# minute. This limit only catches a hung simulator, and reaching it fails the run.
 TIME_LIMIT_S = 600
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 FINISH = re.compile(r"\$finish called at")
 
 # first words of the line a bench prints for each counted event
-EVENT_LINES = {"failures": "FAIL at ", "unknown_outputs": "UNKNOWN at "}
+EVENT_LINES = {
+    "failures": "FAIL at ",
+    "unknown_outputs": "UNKNOWN at ",
+    "missed_frames": "MISSED at ",
+    "false_wakes": "FALSE at ",
+}
 
 
 class ToolError(Exception):
@@ -37,9 +48,10 @@ class BenchError(Exception):
     exit_status = 3
 
 
-def read_counts(text, name):
-    # Take exactly one checks line and one count line, both whole numbers
-    values = {"checks": [], name: []}
+def read_counts(text, names):
+    # Take exactly one checks line and one line for each count, all whole numbers
+    values = {"checks": []}
+    values.update((name, []) for name in names)
     last_figure = -1
     lines = text.splitlines()
     for number, line in enumerate(lines):
@@ -60,15 +72,16 @@ def read_counts(text, name):
     # Refuse a bench that checked nothing or printed more events than it counted
     if counts["checks"] == 0:
         raise BenchError("the bench made no checks")
-    events = sum(1 for line in lines if line.startswith(EVENT_LINES[name]))
-    if events > counts[name]:
-        marker = EVENT_LINES[name].strip()
-        raise BenchError(f"{events} '{marker}' lines but {name} = {counts[name]}")
+    for name in names:
+        events = sum(1 for line in lines if line.startswith(EVENT_LINES[name]))
+        if events > counts[name]:
+            marker = EVENT_LINES[name].strip()
+            raise BenchError(f"{events} '{marker}' lines but {name} = {counts[name]}")
 
     # A log cut short ends before the simulator's own end line
     if not any(FINISH.search(line) for line in lines[last_figure + 1:]):
         raise BenchError("no $finish after the counts, the log is incomplete")
-    return counts["checks"], counts[name]
+    return counts.pop("checks"), counts
 
 
 def find_tools():
@@ -104,38 +117,48 @@ def run_logged(command, log, what):
     return Path(log).read_text(errors="replace")
 
 
-def run_bench(tools, rtl, top, source, name, work):
+def run_bench(tools, sources, top, bench, names, work):
     # Compile the RTL with the bench
     program = work / f"{top}.vvp"
-    print(f"sequencer: compiling {source.name} with {rtl}", file=sys.stderr)
+    print(f"sequencer: compiling {bench.name} with {', '.join(str(path) for path in sources)}",
+          file=sys.stderr)
     run_logged([tools["iverilog"], "-g2012", "-Wall", "-s", top, "-o", str(program),
-                str(rtl), str(source)], work / f"{top}.compile.log", f"iverilog for {top}")
+                *[str(path) for path in sources], str(bench)],
+               work / f"{top}.compile.log", f"iverilog for {top}")
 
     # Simulate and read the counts
     print(f"sequencer: running {top}", file=sys.stderr)
     log = work / f"{top}.log"
     text = run_logged([tools["vvp"], "-n", str(program)], log, f"vvp {top}")
     try:
-        checks, count = read_counts(text, name)
+        checks, counts = read_counts(text, names)
     except BenchError as error:
         raise BenchError(f"{log}: {error}")
-    print(f"sequencer: {top} made {checks} checks, {name} {count}", file=sys.stderr)
-    return count
+    found = ", ".join(f"{name} {count}" for name, count in counts.items())
+    print(f"sequencer: {top} made {checks} checks, {found}", file=sys.stderr)
+    return counts
 
 
-def run(rtl, work):
-    for path in [rtl] + [source for _, source, _ in BENCHES]:
+def run(rtl, work, bench="sequencer"):
+    sources = [rtl / name for name in RTL_FILES]
+    for path in sources + [source for _, source, _ in BENCHES[bench]]:
         if not path.is_file():
             raise ToolError(f"{path} not found")
     tools = find_tools()
     work.mkdir(parents=True, exist_ok=True)
     print(f"sequencer: working in {work}", file=sys.stderr)
-    return {name: run_bench(tools, rtl, top, source, name, work) for top, source, name in BENCHES}
+    counts = {}
+    for top, source, names in BENCHES[bench]:
+        counts.update(run_bench(tools, sources, top, source, names, work))
+    return counts
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kea_rail.sequencer")
-    parser.add_argument("--rtl", type=Path, default=RTL, help="sequencer source")
+    parser.add_argument("--bench", choices=sorted(BENCHES), default="sequencer",
+                        help="sequencer: model and reset benches; correlator: frame bench")
+    parser.add_argument("--rtl", type=Path, default=RTL,
+                        help="folder holding " + ", ".join(RTL_FILES))
     parser.add_argument("--out", type=Path, help="work folder, $SIGNOFF_DIR by default")
     args = parser.parse_args(argv)
 
@@ -147,7 +170,7 @@ def main(argv=None):
     if scratch:
         folder = Path(tempfile.mkdtemp(prefix="sequencer_"))
     try:
-        counts = run(args.rtl.resolve(), folder.resolve())
+        counts = run(args.rtl.resolve(), folder.resolve(), args.bench)
     except (ToolError, BenchError) as error:
         print(f"sequencer: error: {error}", file=sys.stderr)
         if scratch and not any(folder.iterdir()):
@@ -156,7 +179,7 @@ def main(argv=None):
     if scratch:
         shutil.rmtree(folder)
 
-    # Print the figures only once both benches have given their counts
+    # Print the figures only once every bench has given its counts
     for name, count in counts.items():
         print(f"{name} = {count}")
     return 0
