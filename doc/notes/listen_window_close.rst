@@ -28,8 +28,5 @@ Fix
 
 The counter now stops one step past N_LISTEN, so the closing condition holds
 at the closing edge alone. At the design's counts the counter keeps its eight
-bits. With the fix the sequencer bench gives failures = 0 in 2543769 checks,
-and the frame bench's listen cases, whose syncs end on the window's last two
-half-symbols and on the two after it, give missed_frames = 0 and
-false_wakes = 0 (``signoff sim signoff/kea_rail.toml sequencer correlator``
-at commit e7e2374).
+bits. With the fix the sequencer bench gives failures = 0 in 2543769 checks
+(``signoff sim signoff/kea_rail.toml sequencer`` at commit e7e2374).
