@@ -488,3 +488,62 @@ notes named give the rest.
      - Rows wake_fast_us and wake_drooped_fast_us (at most 1.0 us) beside
        the specification's 2 us rows; the sequencer's testbench checks ready
        at the falling edge.
+
+Review of the correlator and the listen mode
+--------------------------------------------
+
+The plan of the correlator and the listen mode was worked through case by case
+before its logic was written, on the half-symbol streams of the frames that it
+must accept and refuse. Each row is a case that fails in the simplest design
+the plan allows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A sync word of valid Manchester bits, searched for only while no frame
+       is being decoded, misses a clean frame. A false match in the noise
+       before the preamble, at the right phase, decodes the preamble of ones
+       (valid at either phase) as an address, and the real sync arrives as the
+       command. Searching in every state instead restarts on a sync word that
+       a frame's own address or command happens to contain.
+     - serious
+     - The sync is 16 half-symbols with runs of three, which valid Manchester
+       never has, at a distance of at least four from every window of data
+       and of the preamble. It is searched for in every state and restarts
+       the decoding, so no clean frame can hide or break it, and one or two
+       corrupted half-symbols cannot make it.
+     - Rows missed_frames and false_wakes (correlator bench, both phases,
+       every single and pair of corrupted half-symbols, random data), and a
+       test of the distances in tests/test_frames.py.
+   * - C2
+     - wake_ack cleared wake_cpu at a clock edge, but the clock is enable AND
+       clk and stops when the timer drops enable. A CPU that acknowledges
+       after the timer has powered the receiver down leaves wake_cpu high.
+     - moderate
+     - wake_ack clears wake_cpu asynchronously, and the flow treats it as it
+       treats the resets.
+     - The correlator bench's acknowledge cases with enable low.
+   * - C3
+     - An idle state that only dropped bias_en left precharge low, so the
+       tracker's capacitor recharged through the level shifter's diode load
+       for microseconds, the fault that the power-down entry once had.
+     - moderate
+     - Idle puts the chain into the power-down state: bias_en, clk_en, track
+       and ready low, precharge high.
+     - The sequencer's testbench checks every output in idle, and the listen
+       bench reads the vdd pin 1 us after idle.
+   * - C4
+     - The frames bench's first command, C3, and the address A5 read the same
+       with their bits reversed, so a cmd or addr bus wired in the wrong order
+       in the co-simulation would still pass.
+     - minor
+     - The macro's address is A6 and the command 4B, and the other frame's
+       address, 26, differs from it in the top bit alone.
+     - Rows frame_missed and frame_false at every corner.
