@@ -1,11 +1,13 @@
-# Sequencer through the stock flow
+# Logic top through the stock flow
 
 PROJECT_ROOT := $(abspath $(dir $(DESIGN_CONFIG))..)
 
 export PLATFORM    = sky130hd
-export DESIGN_NAME = sequencer
+export DESIGN_NAME = kea_logic
 
-export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/sequencer.sv
+export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/kea_logic.sv \
+                            $(PROJECT_ROOT)/rtl/sequencer.sv \
+                            $(PROJECT_ROOT)/rtl/correlator.sv
 export SDC_FILE           = $(PROJECT_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
@@ -17,8 +19,8 @@ export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # floorplan
-export DIE_AREA  = 0 0 60 60
-export CORE_AREA = 5.52 5.44 54.74 54.4
+export DIE_AREA  = 0 0 120 120
+export CORE_AREA = 5.52 5.44 114.54 114.24
 export PLACE_DENSITY = 0.40
 
 # Left to choose, the placer buffers the ports with a 1.5 ns delay cell.

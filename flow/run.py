@@ -1,4 +1,4 @@
-# Sequencer flow run
+# Logic top flow run
 
 import math
 import os
@@ -18,7 +18,8 @@ TIMING_SCRIPT = FLOW / "timing.tcl"
 SDC = FLOW / "constraint.sdc"
 
 PLATFORM = "sky130hd"
-DESIGN = "sequencer"
+DESIGN = "kea_logic"
+RTL_FILES = tuple(ROOT / "rtl" / f"{name}.sv" for name in ("kea_logic", "sequencer", "correlator"))
 CORNERS = ("slow", "fast")
 NUM_CORES = 3
 TOOLS = ("make", "yosys", "openroad", "klayout")
@@ -241,7 +242,7 @@ def check_tools():
     for tool in TOOLS:
         if shutil.which(tool) is None:
             raise FlowError(f"{tool} not found")
-    for path in (CONFIG, SDC, TIMING_SCRIPT, ROOT / "rtl" / "sequencer.sv"):
+    for path in (CONFIG, SDC, TIMING_SCRIPT) + RTL_FILES:
         if not path.is_file():
             raise FlowError(f"missing {path}")
     return makefile

@@ -1,4 +1,4 @@
-# Sequencer timing at one corner
+# Logic top timing at one corner
 
 foreach name {TIMING_LIB TIMING_ODB TIMING_SPEF TIMING_SDC} {
   if { ![info exists ::env($name)] || ![file readable $::env($name)] } {

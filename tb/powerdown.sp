@@ -1,9 +1,9 @@
 * power-down current
 .include $ROOT/tb/supply.inc
 .include $ROOT/spice/kea_rail.spice
-.include $ROOT/build/synth/sequencer_cells.spice
+.include $ROOT/build/synth/kea_logic_cells.spice
 
-* rail, with the logic supply and the sequencer measured apart
+* rail, with the logic supply and the logic top measured apart
 vrail src vss {vdd}
 vgnd vss 0 0
 xnet src die vss supply_network
@@ -17,10 +17,18 @@ xref die iref vss on reference
 xclk die vss clk bench_clock
 vlow low vss 0
 
-* Synthesised sequencer as kit cells, clocked by the macro's gated clock, which
-* stays low with enable. rst_n is tied ahead of the meter, so that vseq carries
-* the cells' supply current alone.
-xseq clk_seq die low bias_en precharge track clk_en ready vccd_seq vss sequencer_cells
+* Pulse rst_n at the start, from the bench side of the meters. Enable low
+* clears every register but the command and wake_cpu, which would otherwise
+* keep whatever state the operating point gave them.
+vrst rst_n vss pwl(0 0 100n 0 101n {vdd})
+
+* Synthesised logic top as kit cells, clocked by the macro's gated clock, which
+* stays low with enable. The address straps take 0xA5, a mix of both levels,
+* the highs from the cells' own supply.
+xlogic clk_seq rst_n low low low rx_data
++ vccd_seq vss vccd_seq vss vss vccd_seq vss vccd_seq
++ bias_en precharge track clk_en ready idle wake_cpu cmd_valid
++ cmd_0 cmd_1 cmd_2 cmd_3 cmd_4 cmd_5 cmd_6 cmd_7 vccd_seq vss kea_logic_cells
 
 xdut vdd vccd vss iref clk low bias_en precharge track clk_en rx_data clk_seq kea_rail
 
@@ -31,10 +39,10 @@ save i(vana) i(vlogic) i(vseq)
 tran 1n 3u
 meas tran ianalog avg i(vana) from=2u to=3u
 meas tran ilogic avg i(vlogic) from=2u to=3u
-meas tran isequencer avg i(vseq) from=2u to=3u
+meas tran icells avg i(vseq) from=2u to=3u
 let ipd_na = ianalog*1e9
 let vccd_clock_na = ilogic*1e9
-let logic_na = isequencer*1e9
+let logic_na = icells*1e9
 print ipd_na vccd_clock_na logic_na
 .endc
 .end

@@ -44,6 +44,28 @@ def fake_work(tmp_path, slow="flow_timing_slow.rpt", fast="flow_timing_fast.rpt"
     return paths
 
 
+def config_values(name):
+    """Words of one variable of the flow's config.mk, continuation lines joined."""
+    text = (ROOT / "flow" / "config.mk").read_text().replace("\\\n", " ")
+    for line in text.splitlines():
+        words = line.split()
+        if words[:3] == ["export", name, "="]:
+            return words[3:]
+    raise AssertionError(f"config.mk sets no {name}")
+
+
+# Design
+
+def test_design_matches_config():
+    assert config_values("DESIGN_NAME") == [flow.DESIGN]
+
+
+def test_checked_rtl_is_what_the_flow_reads():
+    listed = [word.replace("$(PROJECT_ROOT)", str(ROOT)) for word in config_values("VERILOG_FILES")]
+    assert sorted(listed) == sorted(str(path) for path in flow.RTL_FILES)
+    assert all(path.is_file() for path in flow.RTL_FILES)
+
+
 # Known answers
 
 def test_slow_corner_report():
@@ -172,3 +194,13 @@ def test_missing_tool_prints_no_figure(tmp_path):
     assert result.returncode != 0
     assert "=" not in result.stdout
     assert not (tmp_path / "work").exists()
+
+
+def test_missing_rtl_stops_the_run(tmp_path, monkeypatch):
+    (tmp_path / "Makefile").write_text("")
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setattr(flow.shutil, "which", lambda name: f"/usr/bin/{name}")
+    monkeypatch.setattr(flow, "RTL_FILES", flow.RTL_FILES + (tmp_path / "rtl" / "absent.sv",))
+    with pytest.raises(flow.FlowError, match="absent.sv"):
+        flow.check_tools()
