@@ -23,10 +23,10 @@ vlow low vss 0
 vrst rst_n vss pwl(0 0 100n 0 101n {vdd})
 
 * Synthesised logic top as kit cells, clocked by the macro's gated clock, which
-* stays low with enable. The address straps take 0xA5, a mix of both levels,
-* the highs from the cells' own supply.
+* stays low with enable. The address straps take the macro's A6, lowest bit
+* first, the highs from the cells' own supply.
 xlogic clk_seq rst_n low low low rx_data
-+ vccd_seq vss vccd_seq vss vss vccd_seq vss vccd_seq
++ vss vccd_seq vccd_seq vss vss vccd_seq vss vccd_seq
 + bias_en precharge track clk_en ready idle wake_cpu cmd_valid
 + cmd_0 cmd_1 cmd_2 cmd_3 cmd_4 cmd_5 cmd_6 cmd_7 vccd_seq vss kea_logic_cells
 
