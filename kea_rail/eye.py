@@ -233,17 +233,23 @@ def run_link(wave, stimulus):
     print(f"tpd_ns = {worst * 1e9:.3f}")
 
 
-def run_wake(wave, stimulus):
-    times = wave["time"]
-    threshold = wave[VCCD] / 2
-
-    # Find enable and ready
+def enable_and_ready(times, wave, threshold):
+    # Time the first rise of enable and of ready through the logic threshold
     t_enable = rising_edge(times, wave[ENABLE], threshold)
     if t_enable is None:
         raise MeasureError("enable never rises through vccd/2")
     t_ready = rising_edge(times, wave[READY], threshold)
     if t_ready is None:
         raise MeasureError("ready never rises through vccd/2")
+    return t_enable, t_ready
+
+
+def run_wake(wave, stimulus):
+    times = wave["time"]
+    threshold = wave[VCCD] / 2
+
+    # Find enable and ready
+    t_enable, t_ready = enable_and_ready(times, wave, threshold)
     print(f"eye: enable at {t_enable * 1e6:.4f} us, ready at {t_ready * 1e6:.4f} us",
           file=sys.stderr)
 

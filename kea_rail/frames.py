@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from kea_rail.eye import (ENABLE, READY, SLACK_S, VCCD, InputError, MeasureError, logic_states,
-                          read_wave, rising_edge)
+from kea_rail.eye import (ENABLE, READY, SLACK_S, VCCD, InputError, MeasureError, enable_and_ready,
+                          logic_states, read_wave)
 
 CMD_VALID = "v(cmd_valid)"
 WAKE = "v(wake_cpu)"
@@ -121,12 +121,7 @@ def run(wave, record):
     threshold = wave[VCCD] / 2
 
     # Find enable and ready
-    t_enable = rising_edge(times, wave[ENABLE], threshold)
-    if t_enable is None:
-        raise MeasureError("enable never rises through vccd/2")
-    t_ready = rising_edge(times, wave[READY], threshold)
-    if t_ready is None:
-        raise MeasureError("ready never rises through vccd/2")
+    t_enable, t_ready = enable_and_ready(times, wave, threshold)
     print(f"frames: enable at {t_enable * 1e6:.4f} us, ready at {t_ready * 1e6:.4f} us",
           file=sys.stderr)
 
