@@ -12,7 +12,11 @@ into logic. Its hysteresis is narrow while the 20 MHz half-symbol clock is high
 and a half-symbol is decided, and wide while the clock is low and the output is
 held. A bias mirror feeds every block from an outside 5 uA reference, the level
 shifter through a low-pass of its own, and a SystemVerilog sequencer brings
-the chain up in a fixed number of clock cycles, within 1 us of enable.
+the chain up in a fixed number of clock cycles, within 1 us of enable. An
+address-match correlator beside it finds each command frame in the decoded
+stream and wakes the CPU only on a frame with the macro's own address, and in
+listen mode it powers the chain down again after 6.4 us in which no frame
+began.
 
 ```
  vdd ─┬─────────────────────────────────────────────────────┐
@@ -28,13 +32,16 @@ the chain up in a fixed number of clock cycles, within 1 us of enable.
  ┌────┴──────────────────┴──┐ vbn                 │   └───▲──────┘
  │ bias mirror, power-down  ├─────────────────────┘       │
  └────▲─────────▲───────────┘                             │
- iref ┘         └ bias_en                     clk ─► AND ─┴─► clk_seq ─► sequencer
+ iref ┘         └ bias_en                     clk ─► AND ─┴─► clk_seq ─► logic top
                                          enable ─┘
 ```
 
-The sequencer (rtl/sequencer.sv) runs in ngspice through d_cosim, so each
-transistor bench joins it to the macro in its own deck. Every control line
-from it passes a kit buffer inside the macro before it reaches an analog block.
+The logic top (rtl/kea_logic.sv) holds the sequencer (rtl/sequencer.sv) and
+the correlator (rtl/correlator.sv) on the sequencer's clock, and takes
+rx_data back from the core. It runs in ngspice through d_cosim, so each
+transistor bench joins it to the macro in its own deck (tb/logic.inc). Every
+control line from it passes a kit buffer inside the macro before it reaches
+an analog block.
 
 ## Results
 
@@ -42,20 +49,21 @@ The datasheet (doc/datasheet.md) gives every figure at the three corners, with
 the pins, the operating conditions, the wake-up sequence and the error-rate
 curves. All four analog blocks are drawn: the bias mirror, the level shifter,
 the baseline tracker, and the extractor and restorer as one core. The link,
-wake, wake_drooped, powerdown, powerdown_entry, tracker, disturb, model and
-bias_mirror benches simulate all four from their extracted netlists. The
+wake, wake_drooped, frames, listen, powerdown, powerdown_entry, tracker,
+disturb, model and bias_mirror benches simulate all four from their extracted
+netlists. The
 offset bench simulates the extracted bias mirror, level shifter and core, and
 has no tracker. The level_shifter, extractor, restorer and headroom benches
 simulate the extracted bias mirror, level shifter and tracker, with the
 extractor and restorer schematics that they include themselves. The kit's
-logic cells (buffers, clock gates, and the synthesised sequencer of the
+logic cells (buffers, clock gates, and the synthesised logic top of the
 power-down bench) are their SPICE netlists. The macro is not assembled: the
 nets between the blocks carry estimated wire loads (spice/kea_rail.spice).
 
-The figures below come from `.ci/run` in a fresh clone at commit 9f89179, under
+The figures below come from `.ci/run` in a fresh clone at commit 2b4b940, under
 /work/Fresh-CI (a path with capitals) beside the shared documents, and the
-model's at ss_cold and ff_hot from `make curves` at commit dc38eac, whose
-circuits and layout are those of 9f89179. The worst corner is given for each
+model's at ss_cold and ff_hot from `make curves` at commit 89bced0, whose
+circuits, layout and logic are those of 2b4b940. The worst corner is given for each
 row. In the source column, "four blocks extracted" means the bench runs all
 four analog blocks from their extractions, and "extracted, schematic core"
 the extracted bias mirror, level shifter and tracker with the bench's own
@@ -73,7 +81,7 @@ extractor and restorer schematics.
 | Analog current 1 to 2 us after entering power-down | ≤ 200 nA | 175.8 nA | ff_hot | four blocks extracted |
 | Analog power-down current, stretch goal | ≤ 30 nA (tt) | 1.11 nA | tt | four blocks extracted |
 | Logic supply current in power-down, clock running | ≤ 200 nA | 4.89 nA | ss_cold | four blocks extracted |
-| Sequencer leakage, clock stopped, reported | none | 0.45 nA (tt), 3.45 nA (ff_hot) | | synthesised kit cells |
+| Logic top leakage, clock stopped, reported | none | 4.26 nA (tt), 35.37 nA (ff_hot) | | synthesised kit cells |
 | Threshold offset, three sigma of 30 samples | ≤ 20 mV | 7.47 mV | tt | bias mirror, level shifter and core extracted (the bench has no tracker) |
 | Model against transistors, smallest decodable step, half-symbols 40 to 261 (2.0 to 13.1 us, the whole droop ramp and 1.1 us of its bottom) | ≤ 15% (tt) | 3.47% | tt | model and four blocks extracted |
 | Smallest decodable step, stretch goal, same window | ≤ 75 mV (tt) | 56.25 mV | tt | four blocks extracted |
@@ -88,14 +96,20 @@ extractor and restorer schematics.
 | Restorer gap, clock low | ≥ 50 mV | 81.2 mV | ff_hot | extracted, schematic core |
 | Restorer gap, clock low, 1.48 V rail | ≥ 50 mV | 85.2 mV | ss_cold | extracted, schematic core |
 | Bias line in power-down | ≤ 10 mV | 0.46 mV | ff_hot | four blocks extracted |
-| Sequencer self-checking testbench, failed checks | 0 | 0 of 538,584 | | RTL in Icarus |
-| Sequencer outputs unknown after reset | 0 | 0 | | RTL in Icarus |
-| Sequencer worst slack, slow corner, 5% derate | ≥ 0 ns | 1.01 ns (hold) | | stock flow, routed |
-| Sequencer worst slack, fast corner, 5% derate | ≥ 0 ns | 0.16 ns (hold) | | stock flow, routed |
-| Sequencer routing violations | 0 | 0 | | stock flow, routed |
+| Frames to this macro missed, droop and ripple | 0 | 0 | every corner | four blocks extracted, logic top in d_cosim |
+| Frames falsely accepted or wake-ups raised, same run | 0 | 0 | every corner | four blocks extracted, logic top in d_cosim |
+| Enable to idle, listen high, still rail | ≤ 7.5 us (tt) | 7.177 us | tt | four blocks extracted, logic top in d_cosim |
+| Sequencer self-checking testbench, failed checks | 0 | 0 of 2,543,769 | | RTL in Icarus |
+| Logic top outputs unknown after reset | 0 | 0 | | RTL in Icarus |
+| Correlator testbench, frames missed | 0 | 0 of 539 | | RTL in Icarus |
+| Correlator testbench, false accepts and wake-ups | 0 | 0 | | RTL in Icarus |
+| Logic top worst slack, slow corner, 5% derate | ≥ 0 ns | 1.001 ns (hold) | | stock flow, routed |
+| Logic top worst slack, fast corner, 5% derate | ≥ 0 ns | 0.158 ns (hold) | | stock flow, routed |
+| Logic top routing violations | 0 | 0 | | stock flow, routed |
 
-The 1 us wake-up rows and the power-down entry row are the project's own,
-beside the specification's rows. Each drawn block also has a configuration of
+The 1 us wake-up rows, the power-down entry row and the rows of the
+correlator and the listen mode are the project's own, beside the
+specification's rows. Each drawn block also has a configuration of
 its own (signoff/core.toml, bias_mirror.toml, level_shifter.toml,
 baseline_tracker.toml) that judges it alone. Each is clean in Magic's and
 KLayout's DRC, matches its schematic in netgen LVS, and meets its rows on its
@@ -122,10 +136,11 @@ gain (10 mV over at most 6, and 50 mV over at least 4).
 | The same, ss, -40 C, low passives, 1.7 V | 0.5 to 1 us | 0.515 us | | baseline_tracker |
 | The same, ff, 85 C, high passives, 1.9 V | 0.5 to 1 us | 0.971 us | | baseline_tracker |
 
-Eight planted faults, each a patch that the sign-off applies to a copy, are
+Nine planted faults, each a patch that the sign-off applies to a copy, are
 caught in the same run. The macro's configuration holds the restorer's hold
-diodes (row hold_gap_mv) and two sequencer slips (rows sequencer_failures and
-sequencer_reset_unknown). The core's holds an input-pair finger of the wrong
+diodes (row hold_gap_mv), two sequencer slips (rows sequencer_failures and
+sequencer_reset_unknown) and the correlator's address compared one bit short
+(row false_wakes). The core's holds an input-pair finger of the wrong
 width (LVS) and the extractor's loads written and drawn at half their length
 (row core_extractor_gain), which halves a gain that the model takes. The level
 shifter's holds a load finger left out (LVS), the bias mirror's the clamp's
@@ -135,11 +150,11 @@ length (row tau_us).
 The active current is that of the analog pin (vdd) alone. Beside it, at tt,
 the logic pin (vccd) draws 1.44 uA and the bench's 5 uA reference 10.4 uA from
 the rail, both printed by the link bench. The logic figures of the macro
-benches leave out the sequencer, which runs in d_cosim and draws no current in
-ngspice. Its leakage comes from the power-down bench, which runs the sequencer
-synthesised to kit cells (`make synth`) on a meter of its own with its clock
-stopped. Most of its 0.45 nA at tt is ngspice's gmin across the cells'
-junctions.
+benches leave out the logic top, which runs in d_cosim and draws no current in
+ngspice. Its leakage comes from the power-down bench, which runs the logic top
+synthesised to kit cells (`make synth`, 279 cells) on a meter of its own with
+its clock stopped, after a reset pulse so that the held command starts at
+zero.
 
 The model bench bisects the smallest rail step that the macro decodes with no
 error, on half-symbols 40 to 261 of the PRBS7 stream (2.0 to 13.1 us: the whole
@@ -153,6 +168,20 @@ estimate. At tt the transistors decode down to 56.25 mV and the model gives
 58.20 mV, 3.47% apart (CI run above). `make curves` runs it at the three
 corners with a 30-sample mismatch run and draws the datasheet's error-rate
 curves, which are model figures.
+
+The correlator looks for a 16 half-symbol sync word, which holds runs of
+three and so never appears in Manchester data, then decodes an address, a
+command and a CRC-8 (the frame table is in the datasheet). The frames bench
+sends a frame to another address and one to the macro's own through the droop
+and the ripple, on the four extracted blocks with the logic top in d_cosim,
+and the macro accepts exactly the second at every corner. With listen high
+and a still rail the logic goes idle 7.177 us after enable at tt (listen
+bench), which makes an empty wake-up cost 653 pJ from the vdd and vccd pins
+and, at one a millisecond, 371 nA on average with the power-down currents
+added (CI run above; the logic top's own switching is not simulated). The
+model's frame error rate, from its half-symbol error rates over the frame's
+64 half-symbols, falls below 1e-12 from a step of 85.5 to 91.5 mV with a
+three-sigma offset (`make curves` at commit 89bced0).
 
 The level shifter puts ls_out at 0.57 of the rail at ss_cold, 0.70 at tt and
 0.81 at ff_hot, and at 0.51 of a 1.48 V rail at ss_cold. The headroom bench
@@ -200,44 +229,49 @@ matplotlib).
 `signoff/pending`, which CI prints, lists what is not yet signed off, one row
 a figure or a part, with its reason. A key of the form CONFIG:CHECK names a
 sign-off check that still fails. A key with no colon names a part of the
-specification that is not built and has no check yet. Today it holds one row,
-`correlator`: the address-match correlator that the specification names as
-later work is not built.
+specification that is not built and has no check yet. Today it is empty:
+every row is met, and the address-match correlator that the specification
+names as later work is built.
 
 ## Run times
 
-`.ci/run` in a fresh clone at commit 9f89179 took 11 min 54 s in all on 8
-cores, of which the macro's sign-off spent 581 s on its rows and 12 s on its
+`.ci/run` in a fresh clone at commit 2b4b940 took 15 min 03 s in all on 8
+cores, of which the macro's sign-off spent 588 s on its rows and 47 s on its
 faults. Its bench runs went up to eight at once, so each took longer than it
 would alone. Their wall times, read from the times of their files, were:
 
 | Bench | Seconds a run | Runs |
 |---|---|---|
-| model | 542 | tt in CI, three corners in `make curves` |
-| link | 71 to 79 | 3 corners |
-| flow | 74 | one, no corner |
-| powerdown | 24 to 32 | 3 corners |
-| wake | 23 to 27 | 3 corners |
-| disturb | 24 to 26 | 3 corners |
-| powerdown_entry | 19 to 22 | 3 corners |
-| wake_drooped | 21 | ss_cold at 1.48 V |
-| tracker | 15 to 20 | 3 corners |
-| sequencer | 8 | one, no corner |
+| model | 528 | tt in CI, three corners in `make curves` |
+| powerdown | 484 to 516 | 3 corners |
+| flow | 77 | one, no corner |
+| link | 72 to 74 | 3 corners |
+| frames | 53 to 54 | 3 corners |
+| sequencer | 41 | one, no corner |
+| listen | 33 | tt |
+| disturb | 24 to 27 | 3 corners |
+| wake | 22 to 24 | 3 corners |
+| wake_drooped | 22 | ss_cold at 1.48 V |
+| correlator | 22 | one, no corner |
+| powerdown_entry | 17 to 20 | 3 corners |
+| tracker | 14 to 15 | 3 corners |
 | restorer | 3 to 4 | 3 corners and ss_cold at 1.48 V |
 | offset | 2 or less | 30 mismatch samples at tt |
 | level_shifter, extractor, bias_mirror, headroom | 1 or less | 3 corners (headroom: ss_cold at 1.48 V) |
 
-The model bench is the longest serial run of `signoff run`, so it sets the
-least wall time of the sign-off. The planted faults rerun their rows or their
-block's LVS: the restorer and sequencer faults rerun the restorer and sequencer
-benches, the tracker fault the tracker bench and the short-load fault the
+The model bench and the three power-down runs are the longest runs of
+`signoff run`, so they set the least wall time of the sign-off. The power-down
+bench runs the 279 kit cells of the synthesised logic top at transistor
+level. The planted faults rerun their rows or their
+block's LVS: the restorer, sequencer and correlator faults rerun the restorer,
+sequencer and correlator benches, the tracker fault the tracker bench and the short-load fault the
 core_gain bench on the extraction of their faulty layouts, and the three other
 layout faults their configuration's LVS.
 
 ## Quick start
 
 On a fresh machine with the kit in `$PDK_ROOT`, this builds the stimulus and the
-sequencer and runs the receiver on the PRBS at tt, printing its figures:
+logic and runs the receiver on the PRBS at tt, printing its figures:
 
 ```
 make all && signoff sim signoff/kea_rail.toml link --corner tt
@@ -270,9 +304,9 @@ is on the pending list.
 |---|---|
 | spice/ | one block a file, the layout core of extractor and restorer (core.spice) and the macro top (kea_rail.spice) |
 | layout/ | one gdstk script and one device-body list a drawn block, the shared helpers (common.py, body.tcl) and the plot script |
-| rtl/ | the wake-up sequencer |
-| flow/ | the sequencer's configuration and script for the stock OpenROAD flow |
-| tb/ | ngspice testbenches, the model bench's decks (tb/model) and the sequencer's SystemVerilog testbenches |
+| rtl/ | the logic top, the wake-up sequencer and the correlator |
+| flow/ | the logic top's configuration and script for the stock OpenROAD flow |
+| tb/ | ngspice testbenches, the model bench's decks (tb/model) and the logic's SystemVerilog testbenches |
 | kea_rail/ | the command frame, the stimulus writer for the PRBS7 and frames benches, the error and frame counters, the error model and its bench, and the sequencer bench's runner |
 | tools/ | the sizing table generator (`make tables`), the kit-cell netlist writer, the matched-net capacitance reader (`make core-match`) and the plot scripts |
 | doc/ | datasheet, design review, crossing runs, sizing tables, error-rate table and design notes |

@@ -14,7 +14,9 @@ differential Schmitt restorer turns the difference into logic. Its hysteresis
 is narrow while the clock is high and a half-symbol is decided, and wide while
 the clock is low and the output is held. A wake-up sequencer brings the chain
 up in a fixed count of clock cycles, and the first valid bit comes within 1 us
-of enable.
+of enable. A correlator finds each command frame in the stream and raises
+wake_cpu only for a frame with this macro's address, and in listen mode a
+wake-up that hears no sync word ends 6.4 us after ready.
 
 Every figure below names its source: the extracted layout, the schematic, the
 model, or the RTL. All four analog blocks are drawn (the bias mirror, the level
@@ -25,9 +27,9 @@ shifter and tracker with its own extractor and restorer schematics. The kit's
 logic cells are their SPICE netlists, and the nets between the blocks carry
 estimated wire loads until the macro is assembled. Unless a row says
 otherwise, bench figures come from the sign-off in `.ci/run` in a fresh clone
-at commit 9f89179, and the model and minimum-step figures at ss_cold and ff_hot
-from `make curves` at commit dc38eac, which has the same circuits and layout
-(tt is in both and the same). The three columns are the corners ss_cold (ss, 1.7 V, -40 C, high res
+at commit 2b4b940, and the model and minimum-step figures at ss_cold and ff_hot
+from `make curves` at commit 89bced0, which has the same circuits, layout and
+logic (tt is in both and the same). The three columns are the corners ss_cold (ss, 1.7 V, -40 C, high res
 and cap), tt (1.8 V, 27 C, typical res and cap) and ff_hot (ff, 1.9 V, 85 C,
 low res and cap), as they were run.
 
@@ -36,19 +38,26 @@ low res and cap), as they were run.
 | Pin | Direction | Level | Function | Supply |
 |---|---|---|---|---|
 | vdd | supply | the core rail, 1.7 to 1.9 V | analog supply, carries the commands | |
-| vccd | supply | the same rail | sequencer, clock gate and output buffer | |
+| vccd | supply | the same rail | logic top, clock gate and output buffer | |
 | vss | ground | 0 V | common ground | |
 | iref | input | 5 uA into the pin, pin near 0.66 V at tt | bias reference for every block | vdd |
 | clk | input | CMOS | 20 MHz clock, rising at each half-symbol boundary | vccd |
 | enable | input | CMOS | high to receive, low to power down; any low pulse restarts the wake-up | vccd |
-| rst_n | input | CMOS | sequencer reset, active low | vccd |
+| rst_n | input | CMOS | logic reset, active low | vccd |
 | rx_data | output | CMOS | restored half-symbol stream | vccd |
 | ready | output | CMOS | high from half a clock period before the first valid half-symbol | vccd |
+| addr[7:0] | input | CMOS | this macro's address, strapped (Commands) | vccd |
+| listen | input | CMOS | high for the listen mode (Commands) | vccd |
+| wake_ack | input | CMOS | clears wake_cpu | vccd |
+| wake_cpu | output | CMOS | an accepted frame to this address, held until wake_ack or rst_n | vccd |
+| cmd[7:0] | output | CMOS | the last accepted command | vccd |
+| cmd_valid | output | CMOS | one clock period for each accepted frame | vccd |
+| idle | output | CMOS | the listen window closed empty and the chain is powered down | vccd |
 
 vdd and vccd are kept apart so that their currents can be measured. Tie both
-to the core rail. In the SPICE top (spice/kea_rail.spice) the sequencer's
+to the core rail. In the SPICE top (spice/kea_rail.spice) the logic top's
 outputs bias_en, precharge, track and clk_en are ports, and its gated clock
-clk_seq leaves as one, because the sequencer joins each testbench through
+clk_seq leaves as one, because the logic top joins each testbench through
 ngspice's d_cosim.
 
 ## Operating conditions
@@ -77,7 +86,7 @@ for every device on the core rail.
 | Parameter | ss_cold | tt | ff_hot | Unit | Source |
 |---|---|---|---|---|---|
 | Half-symbol errors, 127-bit PRBS7, 150 mV steps, droop and ripple | 0 | 0 | 0 | | extracted, link |
-| Rail edge to rx_data delay, worst edge | 14.64 | 12.16 | 10.67 | ns | extracted, link |
+| Rail edge to rx_data delay, worst edge | 14.64 | 12.17 | 10.66 | ns | extracted, link |
 | Enable to first valid bit, droop from enable | 0.922 | 0.922 | 0.922 | us | extracted, wake |
 | Enable to first valid bit, rail already at 1.48 V | 0.922 | | | us | extracted, wake_drooped |
 | Enable to ready | 0.73 to 0.78 | 0.73 to 0.78 | 0.73 to 0.78 | us | RTL, 14.5 periods after the first counted clock edge |
@@ -89,8 +98,8 @@ for every device on the core rail.
 | Active current, vccd pin | 1.28 | 1.44 | 1.64 | uA | extracted, link |
 | Power-down current, vdd pin, reference gated | 0.06 | 1.11 | 174.5 | nA | extracted, powerdown |
 | vdd pin from 1 to 2 us after entering power-down | 0.98 | 2.34 | 175.8 | nA | extracted, powerdown_entry |
-| Power-down current, vccd pin, clock running | 4.89 | 2.64 | 0.74 | nA | extracted, powerdown |
-| Sequencer leakage, clock stopped | 0.37 | 0.45 | 3.45 | nA | synthesised cells, powerdown |
+| Power-down current, vccd pin, clock running | 4.89 | 2.63 | 0.73 | nA | extracted, powerdown |
+| Logic top leakage, clock stopped | 3.46 | 4.26 | 35.37 | nA | synthesised cells, powerdown |
 | Baseline tracker time constant | 0.860 | 0.723 | 0.588 | us | extracted, tracker |
 | Clock disturbance of ls_out less baseline, peak to peak | 0.096 | 0.114 | 0.142 | mV | extracted, disturb |
 | Input-referred noise at the extractor input, rms | 197 | 240 | 273 | uV | extracted, model bench (.noise) |
@@ -129,10 +138,9 @@ row); the link bench runs through it at every corner.
 
 The active current is that of the vdd pin. The bench's own 5 uA reference,
 a pfet mirror from the rail, draws another 10.0 to 10.6 uA, which belongs to
-your reference and not to the macro. The sequencer's leakage comes from its 29
-synthesised kit cells at transistor level on a meter of their own. At tt and
-ss_cold most of it is the simulator's gmin of 1e-12 S across the cells'
-junctions.
+your reference and not to the macro. The logic top's leakage comes from its
+279 synthesised kit cells at transistor level on a meter of their own, after a
+reset pulse, so that the held command starts at zero.
 
 The noise is an estimate. ngspice has no periodic noise analysis, so the figure
 is the .noise output of the restorer's load nodes with the clock held high,
@@ -157,6 +165,7 @@ sequencer is stopped while enable is low.
 | Track the mean with a third of the resistor | 9 | 450 ns | bias_en, track, clk_en |
 | Settle | 1 | 50 ns | bias_en, clk_en, and ready from the falling edge halfway through |
 | Receive | | from 0.73 to 0.78 us | bias_en, clk_en, ready |
+| Idle, listen high and no sync word in the window | | until enable falls | precharge, idle |
 
 Precharge stays high in power-down. The tracker's precharge switch then ties
 the baseline to ls_out, which a switch in the level shifter clamps to the rail
@@ -180,14 +189,117 @@ rail within 50 ns (row ls_clamp_ns, 37.2 ns at most), the baseline follows
 through the closed precharge switch, and the vdd pin draws 175.8 nA at ff_hot
 averaged from 1 to 2 us after enable and the reference fall, against a steady
 174.5 nA (powerdown_entry bench, extracted). The counts are parameters of
-rtl/sequencer.sv. The sequencer's self-checking testbench (538,584 checks,
-none failed) and its reset test (225 checks, no unknown output) pass in
-Icarus, and it goes through the PDK's stock OpenROAD flow on sky130hd with
-1.01 ns of slack at the slow corner and 0.16 ns at the fast one, both hold,
-with a 5% derate and no routing violation (flow and sequencer benches, CI run
-at commit 9f89179).
+rtl/sequencer.sv. The sequencer's self-checking testbench (2,543,769 checks,
+none failed), with the listen window among its cases, and the reset test of
+the whole logic top (834 checks, no unknown output) pass in Icarus (sequencer
+bench, CI run at commit 2b4b940). The logic top's flow figures are under
+Commands.
 
 ![Wake-up at ss_cold](plots/wake_ss_cold.png)
+
+## Commands
+
+The logic top (rtl/kea_logic.sv) holds the wake-up sequencer and an
+address-match correlator on the sequencer's gated clock. The correlator takes
+one sample of rx_data at each rising clock edge from the first half-symbol that
+ready vouches for, looks for the sync word in the last 16 half-symbols, and
+decodes the frame that follows it. A frame with this macro's address and a
+good check raises wake_cpu and cmd_valid and sets cmd, so the CPU is woken only
+by its own command.
+
+| Field | Bits | Half-symbols | Content |
+|---|---|---|---|
+| Preamble | 8 or more | 16 or more | ones (half-symbols 1010...) |
+| Sync | | 16 | 1110110100011000, first sent first |
+| Address | 8 | 16 | the receiving macro's addr[7:0], most significant bit first |
+| Command | 8 | 16 | most significant bit first |
+| Check | 8 | 16 | CRC-8 of address and command, x^8 + x^2 + x + 1, initial value 0, most significant bit first, no final inversion |
+
+A bit of 1 is sent as a high half-symbol followed by a low one. From the sync to
+the end of the check a frame lasts 64 half-symbols (3.2 us), and 4.0 us with the
+shortest preamble. The sync holds runs of three equal half-symbols, which
+Manchester data never has, and it differs in at least four half-symbols from
+every window of valid data and from every window of the preamble that
+overlaps it. It ends on a symbol boundary, so it also gives the symbol phase
+that the clock, aligned to half-symbols only, cannot give. The correlator looks
+for it in every state and restarts on it, and a frame is dropped at its first
+pair of equal half-symbols. A frame with one corrupted half-symbol therefore
+fails as a Manchester violation, and one with two in the same symbol fails
+its check.
+
+| Pin | Direction | Function |
+|---|---|---|
+| addr[7:0] | input | this macro's address, strapped |
+| listen | input | low to receive for as long as enable is high, high for the listen mode |
+| wake_ack | input | clears wake_cpu, without a clock |
+| wake_cpu | output | rises with cmd_valid on the first accepted frame and stays high until wake_ack or rst_n |
+| cmd[7:0] | output | the last accepted command, held until the next one or rst_n |
+| cmd_valid | output | high for one clock period from the rising edge that samples the check's last half-symbol |
+| idle | output | the listen window closed with no sync word, and the chain is powered down |
+
+cmd_valid rises 3.1 to 3.4 ns after the end of the check's last half-symbol,
+at the rising clock edge that samples it, and stays high for one clock period
+(frames bench at every corner, extracted). Enable low restarts the search for
+a sync word but clears neither wake_cpu nor cmd, so the CPU can read them
+after the timer has powered the receiver down. wake_ack acts without a clock because the clock
+is stopped while enable is low.
+
+With listen high the receiver listens for a window of 128 half-symbols
+(6.4 us, parameter N_LISTEN) from ready. If no sync word ends inside it, the
+logic drops bias_en, clk_en and ready, raises precharge as in power-down,
+raises idle, and keeps this state until enable falls. A sync word inside the
+window keeps the chain on for the rest of the wake-up. A sender that does not
+know the timer's schedule can repeat its frame back to back for one timer
+period, because every window of 95 half-symbols or more then holds a whole
+sync word.
+
+| Listen mode | ss_cold | tt | ff_hot | Unit | Source |
+|---|---|---|---|---|---|
+| Frames to this address missed, through the droop and the ripple | 0 | 0 | 0 | | extracted, frames |
+| Frames accepted or wake-ups raised that no frame to this address asked for | 0 | 0 | 0 | | extracted, frames |
+| Enable to idle, still rail, listen high | | 7.177 | | us | extracted, listen |
+| Charge from the vdd pin, enable to 1 us after idle | | 351.8 | | pC | extracted, listen |
+| Energy of one empty wake-up, vdd and vccd pins | | 653 | | pJ | extracted, listen |
+| Average supply current, one empty wake-up every millisecond | | 371 | | nA | extracted, listen and powerdown |
+
+The frames bench sends a preamble, a frame to address 26, a second preamble
+and a frame to address A6, this macro's, with command 4B, as 150 mV steps
+through the supply network, with the 30 mV ripple and the 0.22 V droop ramp
+ending with the second frame's check. The other address differs from this
+macro's in its top bit alone. The energy of an empty wake-up counts the vdd
+pin from enable to 1 us after idle and the vccd pin (clock gate and buffers)
+from enable to idle. The logic top runs in d_cosim and draws nothing there, so
+the synthesised logic's own switching is not in the figure. The average
+current adds one wake-up's charge a millisecond to the power-down currents of
+the vdd and vccd pins and the logic's leakage at tt (1.11, 2.63 and 4.26 nA,
+powerdown bench). The frames and listen figures come from the CI run at
+commit 2b4b940.
+
+The logic's self-checking testbench sends clean frames at both symbol phases,
+a frame to every other address, every single and every pair of corrupted
+half-symbols from the sync to the end of the check, and 1,000,000 half-symbols
+of random data, and it misses no frame and accepts none that it should not
+(539 frames to accept, 1,257,003 checks, correlator bench). The logic top
+goes through the stock flow with 1.001 ns of slack at the slow corner and
+0.158 ns at the fast one, both hold, and no routing violation (flow bench).
+Both figures come from the CI run at commit 2b4b940.
+
+The model gives the frame error rate as the chance that any of the 64
+half-symbols from the sync to the check is wrong, each with its own margin on
+the frame's pattern, after a 16-bit preamble, with the droop ramp starting
+with the preamble, so the tracker's lag has built up by the sync. With the
+three-sigma offset and the noise, the frame error rate falls below 1e-12 from
+a step of 88.5 mV at tt, 91.5 mV at ss_cold and 85.5 mV at ff_hot, and for the
+nominal die with no noise every frame is decoded from 66.5, 70.5 and 61.5 mV.
+The frame needs 7.5 to 13.5 mV more than the PRBS7 window of the error-rate
+curves, because the baseline wanders further over the sync's runs of three
+half-symbols. The same frame with its sync sent as valid data (ED) is decoded
+by the nominal die from 57.4 mV at tt, against 66.1 mV with the sync (model,
+parameters of the same tt run). At the 150 mV of the frames bench the model's rate is below
+1e-15 at every corner. These are model figures from `make curves` at commit
+89bced0 (table doc/frame_error_curves.csv).
+
+![Frame error rate against step](plots/frame_error.png)
 
 ## Error rate
 
@@ -212,8 +324,8 @@ three-sigma offset the error rate falls below 1e-12 from a step of about
 link, so the 75 mV stretch figure holds for the nominal die but not for a
 three-sigma one. At 150 mV the model's error rate stays below 1e-15 up to a
 droop over 10 us of 0.58 V at ss_cold, 0.69 V at tt and 0.84 V at ff_hot. The
-curves come from `make curves` at commit dc38eac, whose circuits are those of
-commit 9f89179.
+curves come from `make curves` at commit 89bced0, whose circuits and logic are
+those of commit 2b4b940.
 
 Past the 0.22 V of the specification the droop curves are the model alone. The
 model keeps each block's gains at its corner's bias point and has no headroom
@@ -259,7 +371,7 @@ settles within the two synchronising cycles of the wake-up.
 
 Each analog block is drawn by a short gdstk script (layout/) on the kit's
 Magic device bodies. Each is clean in Magic's and KLayout's DRC and matches its
-schematic in netgen LVS in its own configuration (CI run at commit 9f89179).
+schematic in netgen LVS in its own configuration (CI run at commit 2b4b940).
 The macro is not assembled yet: the picture places the blocks side by side at
 one scale, and the nets between them carry estimated wire loads.
 
