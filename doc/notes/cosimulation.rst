@@ -6,7 +6,9 @@ project root with capitals fails to open the compiled sequencer. When the .vvp
 file is missing, ngspice prints "Unable to open input file" and then either
 runs with every sequencer output held low or hangs. A second transient analysis
 in the same ngspice process also hangs. Each receiver bench therefore runs one
-transient, and the build makes build/rtl/sequencer.vvp before any bench runs.
+transient, and the build makes the compiled logic before any bench runs
+(build/rtl/sequencer.vvp when this was seen, build/rtl/kea_logic.vvp since the
+correlator joined the sequencer in the logic top).
 
 Icarus gave unknown outputs when rst_n and enable both started low and the
 combined reset was a continuous assignment. The reset is now an always_comb
