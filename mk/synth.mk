@@ -5,7 +5,7 @@ KIT_CELLS   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SYNTH_LIB   := $(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE   := $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice
 SYNTH_DIR   := $(BUILD)/synth
-SYNTH_RTL   := rtl/kea_logic.sv rtl/sequencer.sv rtl/correlator.sv
+SYNTH_RTL   := $(RTL_SOURCES)
 SYNTH_JSON  := $(SYNTH_DIR)/kea_logic.json
 SYNTH_CELLS := $(SYNTH_DIR)/kea_logic_cells.spice
 
