@@ -152,7 +152,7 @@ the logic pin (vccd) draws 1.44 uA and the bench's 5 uA reference 10.4 uA from
 the rail, both printed by the link bench. The logic figures of the macro
 benches leave out the logic top, which runs in d_cosim and draws no current in
 ngspice. Its leakage comes from the power-down bench, which runs the logic top
-synthesised to kit cells (`make synth`, 279 cells) on a meter of its own with
+synthesised to kit cells (`make synth`, 275 cells) on a meter of its own with
 its clock stopped, after a reset pulse so that the held command starts at
 zero.
 
@@ -261,7 +261,7 @@ would alone. Their wall times, read from the times of their files, were:
 
 The model bench and the three power-down runs are the longest runs of
 `signoff run`, so they set the least wall time of the sign-off. The power-down
-bench runs the 279 kit cells of the synthesised logic top at transistor
+bench runs the 275 kit cells of the synthesised logic top at transistor
 level. The planted faults rerun their rows or their
 block's LVS: the restorer, sequencer and correlator faults rerun the restorer,
 sequencer and correlator benches, the tracker fault the tracker bench and the short-load fault the

@@ -139,7 +139,7 @@ row); the link bench runs through it at every corner.
 The active current is that of the vdd pin. The bench's own 5 uA reference,
 a pfet mirror from the rail, draws another 10.0 to 10.6 uA, which belongs to
 your reference and not to the macro. The logic top's leakage comes from its
-279 synthesised kit cells at transistor level on a meter of their own, after a
+275 synthesised kit cells at transistor level on a meter of their own, after a
 reset pulse, so that the held command starts at zero.
 
 The noise is an estimate. ngspice has no periodic noise analysis, so the figure
