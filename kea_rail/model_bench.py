@@ -14,7 +14,7 @@ from kea_rail import eye, model, stimulus
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "tb"
-CELLS = ("bias_mirror", "level_shifter", "baseline_tracker", "core")
+CELLS = ("receiver", "bias_mirror", "level_shifter", "baseline_tracker", "core")
 KIT_CELLS = ("sky130_fd_sc_hd__and2_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dlclkp_1")
 
 # Pattern: the link's PRBS7 stream from the link's first half-symbol (2.0 us)

@@ -1,6 +1,6 @@
 * clock disturbance of the extractor input
 .include $ROOT/tb/supply.inc
-.include $ROOT/spice/kea_rail.spice
+.include $ROOT/spice/receiver.spice
 
 * still rail through the supply network
 vrail src vss {vdd}
@@ -19,7 +19,7 @@ vpre precharge vss pwl(0 0 250n 0 251n {vdd} 550n {vdd} 551n 0)
 vtrk track vss pwl(0 0 550n 0 551n {vdd} 1250n {vdd} 1251n 0)
 vclken clk_en vss pwl(0 0 250n 0 251n {vdd})
 
-xdut vdd vccd vss iref clk enable bias_en precharge track clk_en rx_data clk_seq kea_rail
+xdut vdd vccd vss iref clk enable bias_en precharge track clk_en rx_data clk_seq receiver
 
 * Read four clock periods once the baseline has settled for five time constants.
 .control

@@ -1,6 +1,6 @@
 * power-down current
 .include $ROOT/tb/supply.inc
-.include $ROOT/spice/kea_rail.spice
+.include $ROOT/spice/receiver.spice
 .include $ROOT/build/synth/kea_logic_cells.spice
 
 * rail, with the logic supply and the logic top measured apart
@@ -30,7 +30,7 @@ xlogic clk_seq rst_n low low low rx_data
 + bias_en precharge track clk_en ready idle wake_cpu cmd_valid
 + cmd_0 cmd_1 cmd_2 cmd_3 cmd_4 cmd_5 cmd_6 cmd_7 vccd_seq vss kea_logic_cells
 
-xdut vdd vccd vss iref clk low bias_en precharge track clk_en rx_data clk_seq kea_rail
+xdut vdd vccd vss iref clk low bias_en precharge track clk_en rx_data clk_seq receiver
 
 * Average over the last microsecond, after every node has settled from start-up.
 .control

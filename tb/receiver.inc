@@ -5,7 +5,7 @@
 * a still rail) and listen.
 
 .include $ROOT/tb/supply.inc
-.include $ROOT/spice/kea_rail.spice
+.include $ROOT/spice/receiver.spice
 .include $ROOT/tb/logic.inc
 
 * transmitter data steps
@@ -25,4 +25,4 @@ xref refsup iref vss on reference
 xclk rail vss clk bench_clock
 vrst rst_n vss pwl(0 0 20n 0 21n {vdd})
 
-xdut vdd vccd vss iref clk enable seq_bias_en seq_precharge seq_track seq_clk_en rx_data clk_seq kea_rail
+xdut vdd vccd vss iref clk enable seq_bias_en seq_precharge seq_track seq_clk_en rx_data clk_seq receiver

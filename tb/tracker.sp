@@ -1,10 +1,6 @@
 * baseline tracker time constant
 .include $ROOT/tb/supply.inc
-.include $ROOT/spice/kea_rail.spice
-.include $ROOT/spice/bias_mirror.spice
-.include $ROOT/spice/level_shifter.spice
-.include $ROOT/spice/baseline_tracker.spice
-.include $ROOT/spice/core.spice
+.include $ROOT/spice/receiver.spice
 
 * rail with a 50 mV step at 2 us
 vrail src vss pwl(0 {vdd} 2u {vdd} 2.002u {vdd+0.05})
@@ -22,7 +18,7 @@ vpre precharge vss pwl(0 0 250n 0 251n {vdd} 550n {vdd} 551n 0)
 vtrk track vss pwl(0 0 550n 0 551n {vdd} 1250n {vdd} 1251n 0)
 vclken clk_en vss pwl(0 0 250n 0 251n {vdd})
 
-xdut vdd vccd vss iref clk enable bias_en precharge track clk_en rx_data clk_seq kea_rail
+xdut vdd vccd vss iref clk enable bias_en precharge track clk_en rx_data clk_seq receiver
 
 .control
 set num_threads=1
