@@ -1,13 +1,7 @@
 * receiver link over the PRBS7 pattern
 .include $ROOT/build/stim/tx_data.spice
 .include $ROOT/tb/receiver.inc
-
-* droop ramp from the start of the counted pattern at 2 us
-vdroop txdc vss pwl(0 {vdd} 2u {vdd} 12u {vdd-0.22})
-ven enable vss pwl(0 0 100n 0 101n {vdd})
-von on vss 1
-vtraffic traffic vss 1
-vlisten listen vss 0
+.include $ROOT/tb/link_drive.inc
 
 .control
 set num_threads=1
