@@ -23,6 +23,15 @@ export DIE_AREA  = 0 0 120 120
 export CORE_AREA = 5.52 5.44 114.54 114.24
 export PLACE_DENSITY = 0.40
 
+# pins and power grid
+export IO_CONSTRAINTS = $(PROJECT_ROOT)/flow/pins.tcl
+export PDN_TCL        = $(PROJECT_ROOT)/flow/pdn.tcl
+export PWR_NETS_VOLTAGES = vccd 1.8
+export GND_NETS_VOLTAGES = vss 0.0
+
+# Signals stop at metal4 too, below the chip's metal5 grid.
+export MAX_ROUTING_LAYER = met4
+
 # Left to choose, the placer buffers the ports with a 1.5 ns delay cell.
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 

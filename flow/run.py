@@ -253,7 +253,11 @@ def flow_environment(work):
     # abc stalls with a long TMPDIR
     env["TMPDIR"] = "/tmp"
     env["WORK_HOME"] = str(work)
-    env["NUM_CORES"] = str(NUM_CORES)
+    # FLOW_NUM_CORES lowers the thread count outside CI
+    cores = os.environ.get("FLOW_NUM_CORES", str(NUM_CORES))
+    if not cores.isdigit() or int(cores) < 1:
+        raise FlowError(f"FLOW_NUM_CORES must be a positive count, got '{cores}'")
+    env["NUM_CORES"] = cores
     return env
 
 
