@@ -19,18 +19,25 @@ export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # floorplan
-export DIE_AREA  = 0 0 120 120
-export CORE_AREA = 5.52 5.44 114.54 114.24
-export PLACE_DENSITY = 0.40
+# The cells take 56% of the core of a 100 um die, so the placer's target
+# density lies above that.
+export DIE_AREA  = 0 0 100 100
+export CORE_AREA = 5.52 5.44 94.3 92.48
+export PLACE_DENSITY = 0.65
 
 # pins and power grid
 export IO_CONSTRAINTS = $(PROJECT_ROOT)/flow/pins.tcl
 export PDN_TCL        = $(PROJECT_ROOT)/flow/pdn.tcl
+export PRE_FINAL_REPORT_TCL = $(PROJECT_ROOT)/flow/pin_metal.tcl
 export PWR_NETS_VOLTAGES = vccd 1.8
 export GND_NETS_VOLTAGES = vss 0.0
 
 # Signals stop at metal4 too, below the chip's metal5 grid.
 export MAX_ROUTING_LAYER = met4
+
+# Magic finds a poly contact with too little poly overlap (licon.8a) in the
+# kit's a2111oi_0 once the layout is flattened, so the flow does not use it.
+export DONT_USE_CELLS += sky130_fd_sc_hd__a2111oi_0
 
 # Left to choose, the placer buffers the ports with a 1.5 ns delay cell.
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2

@@ -10,12 +10,21 @@ set pin_names {
   {addr[7]} {addr[6]} {addr[5]} {addr[4]} {addr[3]} {addr[2]} {addr[1]} {addr[0]}
 }
 set pin_pitch 2.72
-set pin_top 99.62
 set pin_length 1.0
 set pin_width 0.3
+set track_offset 0.34
+set track_pitch 0.68
+
+# centre the column on the die, its top pin on a metal3 track
+set block [ord::get_db_block]
+set die [$block getDieArea]
+set die_centre [expr { ([$die yMin] + [$die yMax]) / 2.0 / [$block getDbUnitsPerMicron] }]
+set span [expr { ([llength $pin_names] - 1) * $pin_pitch }]
+set track [expr { round(($die_centre + $span / 2.0 - $track_offset) / $track_pitch) }]
+set pin_top [expr { $track_offset + $track * $track_pitch }]
 
 # check the list against the design
-set ports [lsort [lmap bterm [[ord::get_db_block] getBTerms] {
+set ports [lsort [lmap bterm [$block getBTerms] {
   set type [$bterm getSigType]
   if { $type eq "POWER" || $type eq "GROUND" } { continue }
   $bterm getName
