@@ -8,7 +8,9 @@ RUN_COMMIT := $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD |
 .PHONY: all test clean
 all:
 
-include $(wildcard mk/*.mk)
+# the RTL list first, which other parts read as they are included
+include mk/rtl.mk
+include $(filter-out mk/rtl.mk,$(wildcard mk/*.mk))
 
 clean:
 	rm -rf $(BUILD)

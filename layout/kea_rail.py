@@ -81,6 +81,10 @@ def moved(pins, dx, dy):
             for name, shapes in pins.items()}
 
 
+def shapes(cell):
+    return sorted((p.layer, p.datatype, *map(snap, box_of(p))) for p in cell.polygons)
+
+
 def merge(library, source):
     """Add a library's cells, keeping one copy of each name and refusing two that differ."""
     have = {cell.name: cell for cell in library.cells}
@@ -88,7 +92,7 @@ def merge(library, source):
         if cell.name not in have:
             library.add(cell)
             have[cell.name] = cell
-        elif sorted(map(box_of, have[cell.name].polygons)) != sorted(map(box_of, cell.polygons)):
+        elif shapes(have[cell.name]) != shapes(cell):
             raise AbstractError(f"two different cells named {cell.name}")
 
 

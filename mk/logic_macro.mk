@@ -5,7 +5,7 @@ FLOW_DIR      := $(BUILD)/flow
 FLOW_RESULTS  := $(FLOW_DIR)/results/sky130hd/kea_logic/base
 FLOW_FIGURES  := $(FLOW_DIR)/figures.txt
 FLOW_INPUTS   := flow/run.py flow/config.mk flow/constraint.sdc flow/timing.tcl flow/pins.tcl flow/pdn.tcl flow/pin_metal.tcl \
-                 rtl/kea_logic.sv rtl/sequencer.sv rtl/correlator.sv
+                 $(RTL_SOURCES)
 MACRO_DIR     := $(BUILD)/macro
 MACRO_KIT     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 MACRO_PORTS   := clk rst_n enable listen wake_ack rx_data addr[7:0] \
