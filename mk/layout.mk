@@ -8,7 +8,8 @@ GDS      := $(DRAWN:%=$(BUILD)/gds/%.gds)
 
 .PHONY: layout layout-plot
 all: layout
-layout: $(GDS)
+RECEIVER := $(BUILD)/gds/receiver.gds
+layout: $(GDS) $(RECEIVER)
 
 .PRECIOUS: $(BUILD)/layout/%/.done
 
@@ -23,9 +24,14 @@ $(BUILD)/layout/%/.done: layout/%_bodies.tcl layout/body.tcl
 $(BUILD)/gds/%.gds: layout/%.py layout/common.py $(BUILD)/layout/%/.done
 	$(PYTHON) layout/$*.py --devices $(BUILD)/layout/$* --out $@
 
+# receiver from the leaves' own GDS and the kit's cells
+$(RECEIVER): layout/receiver.py layout/common.py $(GDS)
+	$(PYTHON) layout/receiver.py --leaves $(BUILD)/gds --out $@
+
 # pictures for the datasheet, outside CI
-layout-plot: $(GDS)
+layout-plot: $(GDS) $(RECEIVER)
 	$(PYTHON_EXE) layout/plot.py doc/plots/layout.png $(foreach b,bias_mirror level_shifter baseline_tracker core,$(BUILD)/gds/$(b).gds)
+	$(PYTHON_EXE) layout/plot.py doc/plots/receiver.png $(RECEIVER)
 
 # matched nets of the extracted core, outside CI
 .PHONY: core-match
@@ -35,3 +41,11 @@ core-match: $(BUILD)/gds/core.gds
 	    --pair ls_out baseline --to outp outn xextract_tail --to xrestore_a xrestore_b clk_gated \
 	    --to xrestore_a xrestore_b vbn --to xrestore_m xrestore_out vbn --to xrestore_out_n rx vbn \
 	    --to outp outn vbn --to ls_out baseline vbn --net vbn
+
+# matched inputs and their neighbours in the extracted receiver, outside CI
+.PHONY: receiver-match
+receiver-match: $(RECEIVER)
+	signoff extract signoff/receiver.toml receiver
+	$(PYTHON) tools/net_caps.py $(BUILD)/extracted/receiver.spice --pair ls_out baseline \
+	    $(foreach n,clk clk_seq clk_gated enable clk_en clk_en_i bias_en bias_en_i precharge precharge_i track track_i rx rx_data,--to ls_out baseline $(n)) \
+	    --net ls_out --net baseline --net vbn
