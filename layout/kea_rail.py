@@ -9,7 +9,7 @@ from common import LABEL, M2, M3, M4, PIN, VIA2, VIA3, Layout, snap, write
 from macro_lef import LEF_LAYER, AbstractError, antenna_areas, write_lef
 
 M2_WIDTH = 0.2
-M3_WIDTH = 0.3
+M3_WIDTH = 0.33  # a via2 cut (0.2) with the kit's 0.065 um metal3 enclosure on each side
 COLUMN_PITCH = 0.6  # a via2 pad beside the next column's wire
 CHANNEL_MARGIN = 2.0
 BAR_WIDTH = 3.0
@@ -79,6 +79,14 @@ def lef_pins(path):
 def moved(pins, dx, dy):
     return {name: [(layer, (x0 + dx, y0 + dy, x1 + dx, y1 + dy)) for layer, (x0, y0, x1, y1) in shapes]
             for name, shapes in pins.items()}
+
+
+def outermost(boxes):
+    """Boxes that lie inside no other, one copy each."""
+    unique = sorted(set(boxes))
+    return [box for box in unique
+            if not any(other != box and other[0] <= box[0] and other[1] <= box[1]
+                       and other[2] >= box[2] and other[3] >= box[3] for other in unique)]
 
 
 def shapes(cell):
@@ -170,7 +178,7 @@ def main():
     for net, xa, xb, y in stubs:
         draw.rect(M3, xa, y - M3_WIDTH / 2, xb, y + M3_WIDTH / 2)
         x = column[net]
-        draw.rect(M3, x - 0.165, y - M3_WIDTH / 2, x + 0.165, y + M3_WIDTH / 2)
+        draw.rect(M3, x - M3_WIDTH / 2, y - M3_WIDTH / 2, x + M3_WIDTH / 2, y + M3_WIDTH / 2)
         draw.via2(x, y)
         draw.rect(M2, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
         low, high = reach.get(net, (y, y))
@@ -197,10 +205,8 @@ def main():
         draw.rect(M3, 0, y, macro_east, y + BAR_WIDTH)
     straps = {}
     for net in SUPPLIES:
-        found = receiver_pins.get(net, []) + logic_placed.get(net, [])
-        for layer, (x0, y0, x1, y1) in found:
-            if layer != M4:
-                continue
+        found = [box for layer, box in receiver_pins.get(net, []) + logic_placed.get(net, []) if layer == M4]
+        for x0, y0, x1, y1 in outermost(found):
             bottom = bars.get(net, y0)
             draw.rect(M4, x0, bottom, x1, y1)
             if net in bars:

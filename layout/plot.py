@@ -1,6 +1,6 @@
 # Layout picture of the drawn blocks, placed side by side at one scale
 #
-# usage: plot.py OUT.png BLOCK.gds ...
+# usage: plot.py [--scale PX_PER_UM] OUT.png BLOCK.gds ...
 # The blocks stand left to right in the order given, bottoms aligned, each
 # with its name and size written below it. The picture is not a floorplan.
 
@@ -55,11 +55,15 @@ def show_text(view):
 
 
 def main():
-    png, files = sys.argv[1], sys.argv[2:]
+    args = sys.argv[1:]
+    scale = SCALE_PX_PER_UM
+    if args[0] == "--scale":
+        scale, args = float(args[1]), args[2:]
+    png, files = args[0], args[1:]
     layout, top = gather(files)
     box = top.dbbox()
-    pixels = (int(box.width() * SCALE_PX_PER_UM) + 2 * MARGIN_PX,
-              int(box.height() * SCALE_PX_PER_UM) + 2 * MARGIN_PX)
+    pixels = (int(box.width() * scale) + 2 * MARGIN_PX,
+              int(box.height() * scale) + 2 * MARGIN_PX)
 
     # load with the kit's layer colours
     view = lay.LayoutView()

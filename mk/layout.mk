@@ -31,7 +31,7 @@ $(RECEIVER): layout/receiver.py layout/common.py $(GDS)
 # pictures for the datasheet, outside CI
 layout-plot: $(GDS) $(RECEIVER)
 	$(PYTHON_EXE) layout/plot.py doc/plots/layout.png $(foreach b,bias_mirror level_shifter baseline_tracker core,$(BUILD)/gds/$(b).gds)
-	$(PYTHON_EXE) layout/plot.py doc/plots/receiver.png $(RECEIVER)
+	$(PYTHON_EXE) layout/plot.py --scale 4 doc/plots/receiver.png $(RECEIVER)
 
 # matched nets of the extracted core, outside CI
 .PHONY: core-match

@@ -18,3 +18,8 @@ $(MACRO_GDS) $(MACRO_LEF) &: layout/kea_rail.py layout/macro_lef.py layout/commo
 # the link's whole pattern on the whole extraction, at the typical corner, outside CI
 macro-link: $(MACRO_GDS) stim
 	signoff sim signoff/macro.toml macro_link --corner tt --out $(BUILD)/macro_link
+
+# picture of the macro for the datasheet, outside CI
+.PHONY: macro-plot
+macro-plot: $(MACRO_GDS)
+	$(PYTHON_EXE) layout/plot.py --scale 3.5 doc/plots/macro.png $(MACRO_GDS)

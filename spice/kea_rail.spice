@@ -1,6 +1,6 @@
 * kea-rail macro
 .include receiver.spice
-* logic top as routed by the stock flow, written by make macro-logic
+* logic top as routed by the stock flow, written by make logic-macro
 .include ../build/macro/kea_logic.spice
 
 .subckt kea_rail vdd vccd vss iref clk enable rst_n listen wake_ack
