@@ -547,3 +547,79 @@ the plan allows.
      - The macro's address is A6 and the command 4B, and the other frame's
        address, 26, differs from it in the top bit alone.
      - Rows frame_missed and frame_false at every corner.
+
+Review of the assembled macro
+-----------------------------
+
+The assembly of the receiver and the top was read against the earlier
+entries, and the drawn macro now covers several of them on its own
+extraction. D3 loaded every block bench with the macro's wire loads, which
+were estimates. The receiver's extraction replaces them in every bench that
+instantiates it (tracker, disturb, power-down, wake, link, frames, listen
+and the model), and no estimated wire load is left in spice/. R13 measured
+the logic as kit cells with its clock stopped. The row macro_errors now runs
+those kit cells, as the flow routed them, on vccd through a whole wake-up
+with the analog chain. The plan's hard macro asked for a GDS, a LEF and a
+pin plan, which were missing. The rows below are the cases the assembly
+found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The block benches carry estimated wire loads on vbn, ls_out, the
+       baseline and rx (40, 20, 15 and 10 fF), which no layout gave.
+     - minor
+     - The receiver's extraction, less its four leaves', adds 17.0, 13.5,
+       1.0 and 4.5 fF to those nets, so the estimates are heavier than the
+       drawn wiring. The macro benches run the extraction. The block
+       benches, which drive a leaf or a part of the chain alone, keep the
+       heavier estimates, and the datasheet says so.
+     - Every macro bench of ``signoff run``, and row receiver_tau_us on
+       the receiver's own configuration.
+   * - M2
+     - The logic top only ever met the analog chain through d_cosim, whose
+       gates switch with 1 ns edges from ideal levels, so a fault between
+       the routed logic and the receiver (a port in the wrong order, the
+       gated clock's load, the logic's supply) could not show.
+     - serious
+     - The macro's schematic instantiates the receiver and the logic top
+       from the flow's netlist, and row macro_errors runs the whole
+       extraction through the wake bench's enable, droop and data with the
+       logic as kit cells on vccd and no d_cosim.
+     - Row macro_errors (at most 0) at tt, ss_cold and ff_hot,
+       MACRO_ERRORS_RUN.
+   * - M3
+     - A clock or logic net run beside ls_out, the baseline or vbn couples
+       straight into the comparison.
+     - serious
+     - The receiver keeps those nets away from every clock and logic net,
+       passes the logic bus under the tracker below a vss shield track, and
+       takes bias_en across ls_out once, in metal1 under a grounded metal2
+       plate. No clock
+       or logic input couples to ls_out or the baseline in the extraction,
+       and the buffered controls couple at most 0.787 fF, to nets that stay
+       still during reception.
+     - ``make receiver-match`` (outside CI) and row ls_disturb_mv on the
+       receiver's extraction.
+   * - M4
+     - Both DRC decks found the macro channel's via2 cuts with 0.05 um of
+       metal3 round them, short of the kit's 0.065 um.
+     - moderate
+     - Stubs and pads are 0.33 um high (the note on the channel's via2
+       cuts).
+     - DRC of the macro's configuration.
+   * - M5
+     - The whole extraction ran about 34 minutes a simulated microsecond
+       with ngspice's Sparse solver, so a corner of macro_errors would take
+       over two and a half hours.
+     - moderate
+     - The macro benches solve with KLU, about five times faster a step on
+       the same time points (the note on the whole extraction's run time).
+     - The bench times in the README.

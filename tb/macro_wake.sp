@@ -3,6 +3,10 @@
 .include $ROOT/tb/macro.inc
 .include $ROOT/tb/wake_drive.inc
 
+* solve with KLU, about five times faster a step than Sparse on the whole
+* extraction's 4789 devices, with the same time points
+.option klu
+
 .control
 set num_threads=1
 save v(rx_data) v(vccd) v(ready) v(enable)

@@ -38,27 +38,62 @@ began.
 
 The logic top (rtl/kea_logic.sv) holds the sequencer (rtl/sequencer.sv) and
 the correlator (rtl/correlator.sv) on the sequencer's clock, and takes
-rx_data back from the core. It runs in ngspice through d_cosim, so each
-transistor bench joins it to the macro in its own deck (tb/logic.inc). Every
-control line from it passes a kit buffer inside the macro before it reaches
-an analog block.
+rx_data back from the core. Every control line from it passes a kit buffer
+inside the receiver before it reaches an analog block.
+
+The hard macro has two cells under its top, each drawn on its own:
+
+```
+ ┌─────────────────────────────── kea_rail ─────────────────────────────────┐
+ │ ┌──────────── receiver ─────────────┐        ┌──────── kea_logic ────────┐│
+ │ │ bias mirror, level shifter,       │ bias_en, precharge, track, clk_en  ││
+ │ │ baseline tracker, core            │◄───────┤ sequencer and correlator, ││
+ │ │ (four drawn leaves)               │ clk_seq│ routed by the stock flow  ││
+ │ │ control buffers, clock gate,      ├───────►│ on vccd                   ││
+ │ │ output buffer (kit cells)         │ rx_data│                           ││
+ │ └──▲────▲────▲───────────────┬──────┘        └──▲───────────────┬────────┘│
+ └────┼────┼────┼───────────────┼──────────────────┼───────────────┼─────────┘
+    iref  clk enable         rx_data  rst_n, listen, wake_ack,  ready, idle,
+                                       addr[7:0]                wake_cpu,
+                                                                cmd_valid, cmd[7:0]
+```
+
+The receiver (spice/receiver.spice, layout/receiver.py) holds the four analog
+leaves and the kit cells between them, joined on straight tracks. The logic
+top goes through the stock OpenROAD flow as one block, kea_logic, with its
+pins on the edge that faces the receiver (`make logic-macro`). The top
+(spice/kea_rail.spice, layout/kea_rail.py) places the two, joins them through
+a channel of metal2 columns, and brings every signal pin to the north edge
+(iref to the west edge) and the supplies to metal4 straps. `make macro` writes
+build/gds/kea_rail.gds and build/lef/kea_rail.lef, and verilog/kea_rail.v is
+the view for a chip's netlist, with its supplies under USE_POWER_PINS.
+
+The macro's own benches (signoff/kea_rail.toml) run the receiver from its
+extraction and the logic top in ngspice's d_cosim, so each transistor bench
+joins the logic to the receiver in its own deck (tb/receiver.inc). The top's
+configuration (signoff/macro.toml) runs the whole extraction of kea_rail, the
+logic top as its routed kit cells, with no d_cosim.
 
 ## Results
 
 The datasheet (doc/datasheet.md) gives every figure at the three corners, with
-the pins, the operating conditions, the wake-up sequence and the error-rate
-curves. All four analog blocks are drawn: the bias mirror, the level shifter,
-the baseline tracker, and the extractor and restorer as one core. The link,
-wake, wake_drooped, frames, listen, powerdown, powerdown_entry, tracker,
-disturb, model and bias_mirror benches simulate all four from their extracted
-netlists. The
-offset bench simulates the extracted bias mirror, level shifter and core, and
-has no tracker. The level_shifter, extractor, restorer and headroom benches
+the pins and their positions, the operating conditions, the wake-up sequence
+and the error-rate curves. All four analog blocks are drawn (the bias
+mirror, the level shifter, the baseline tracker, and the extractor and
+restorer as one core), and so are the receiver that joins them and the
+macro's top. The link, wake, wake_drooped, frames, listen, powerdown,
+powerdown_entry, tracker, disturb and model benches simulate the receiver
+from its extraction, the nets between the blocks included, with the logic
+top in d_cosim. The block benches drive a leaf or a part of the chain alone.
+The bias_mirror bench simulates the four extracted leaves and the offset
+bench the extracted bias mirror, level shifter and core (it has no
+tracker). The level_shifter, extractor, restorer and headroom benches
 simulate the extracted bias mirror, level shifter and tracker, with the
-extractor and restorer schematics that they include themselves. The kit's
-logic cells (buffers, clock gates, and the synthesised logic top of the
-power-down bench) are their SPICE netlists. The macro is not assembled: the
-nets between the blocks carry estimated wire loads (spice/kea_rail.spice).
+extractor and restorer schematics that they include themselves. The block
+benches carry estimated loads on the nets between blocks, heavier than the
+receiver's extraction gives. The
+kit's logic cells are their SPICE netlists. Row macro_errors runs the whole
+macro's extraction, the logic top as its routed kit cells, with no d_cosim.
 
 The figures below come from `.ci/run` in a fresh clone at commit 2b4b940, under
 /work/Fresh-CI (a path with capitals) beside the shared documents, and the

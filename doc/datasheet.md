@@ -55,10 +55,11 @@ low res and cap), as they were run.
 | idle | output | CMOS | the listen window closed empty and the chain is powered down | vccd |
 
 vdd and vccd are kept apart so that their currents can be measured. Tie both
-to the core rail. In the SPICE top (spice/kea_rail.spice) the logic top's
-outputs bias_en, precharge, track and clk_en are ports, and its gated clock
-clk_seq leaves as one, because the logic top joins each testbench through
-ngspice's d_cosim.
+to the core rail. The pins' layers and positions are in the Layout section.
+Inside the macro, the receiver's ports bias_en, precharge, track and clk_en
+take the logic top's outputs, and its gated clock clk_seq clocks the logic
+top. The receiver's benches reach these ports, because the logic top joins
+them through ngspice's d_cosim.
 
 ## Operating conditions
 
@@ -367,13 +368,97 @@ settles within the two synchronising cycles of the wake-up.
 
 ## Layout
 
-![Drawn blocks](plots/layout.png)
+![The macro](plots/macro.png)
 
-Each analog block is drawn by a short gdstk script (layout/) on the kit's
-Magic device bodies. Each is clean in Magic's and KLayout's DRC and matches its
-schematic in netgen LVS in its own configuration (CI run at commit 2b4b940).
-The macro is not assembled yet: the picture places the blocks side by side at
-one scale, and the nets between them carry estimated wire loads.
+The macro is 239.06 by 213.36 um (51,005 um²). The receiver stands on the
+west side and the logic top, routed by the stock flow, on the east, with a
+channel of metal2 columns between them that joins their nets and carries the
+signal pins to the north edge. Two metal3 bars along the south edge join the
+vss and vccd straps of both cells. The macro is clean in Magic's and
+KLayout's DRC, matches spice/kea_rail.spice in netgen LVS (4789 devices, 30
+pins), and its LEF passes the sign-off's check against the layout
+(CI_RUN_MACRO). `make macro` writes build/gds/kea_rail.gds and
+build/lef/kea_rail.lef, and verilog/kea_rail.v is its view for a chip's
+netlist.
+
+Every signal pin is a 0.2 by 1.0 um metal2 rectangle on the north edge but
+iref, a metal3 rectangle on the west edge. The supplies are full-height
+metal4 straps for a chip's power grid to join from metal5, as the stock flow
+joins a macro. The LEF gives each input's gate area and each pin's diffusion
+area for the antenna check, and covers the rest of the macro with
+obstructions from local interconnect to metal3, and on metal4 wherever it is
+not a strap. The table is written from the LEF by `tools/pin_table.py
+build/lef/kea_rail.lef` (positions in um from the macro's lower left corner).
+
+| Pin | Direction | Layer | Edge | Position (um) |
+|---|---|---|---|---|
+| clk | input | met2 | north | x 119.06, 0.20 by 1.00 |
+| enable | input | met2 | north | x 119.66, 0.20 by 1.00 |
+| rst_n | input | met2 | north | x 135.86, 0.20 by 1.00 |
+| listen | input | met2 | north | x 134.66, 0.20 by 1.00 |
+| wake_ack | input | met2 | north | x 136.46, 0.20 by 1.00 |
+| addr[7] | input | met2 | north | x 128.06, 0.20 by 1.00 |
+| addr[6] | input | met2 | north | x 127.46, 0.20 by 1.00 |
+| addr[5] | input | met2 | north | x 126.86, 0.20 by 1.00 |
+| addr[4] | input | met2 | north | x 126.26, 0.20 by 1.00 |
+| addr[3] | input | met2 | north | x 125.66, 0.20 by 1.00 |
+| addr[2] | input | met2 | north | x 125.06, 0.20 by 1.00 |
+| addr[1] | input | met2 | north | x 124.46, 0.20 by 1.00 |
+| addr[0] | input | met2 | north | x 123.86, 0.20 by 1.00 |
+| rx_data | output | met2 | north | x 123.26, 0.20 by 1.00 |
+| ready | output | met2 | north | x 135.26, 0.20 by 1.00 |
+| idle | output | met2 | north | x 134.06, 0.20 by 1.00 |
+| wake_cpu | output | met2 | north | x 137.06, 0.20 by 1.00 |
+| cmd_valid | output | met2 | north | x 133.46, 0.20 by 1.00 |
+| cmd[7] | output | met2 | north | x 132.86, 0.20 by 1.00 |
+| cmd[6] | output | met2 | north | x 132.26, 0.20 by 1.00 |
+| cmd[5] | output | met2 | north | x 131.66, 0.20 by 1.00 |
+| cmd[4] | output | met2 | north | x 131.06, 0.20 by 1.00 |
+| cmd[3] | output | met2 | north | x 130.46, 0.20 by 1.00 |
+| cmd[2] | output | met2 | north | x 129.86, 0.20 by 1.00 |
+| cmd[1] | output | met2 | north | x 129.26, 0.20 by 1.00 |
+| cmd[0] | output | met2 | north | x 128.66, 0.20 by 1.00 |
+| iref | input | met3 | west | y 11.00, 0.60 by 0.40 |
+| vdd | inout | met4 | straps | x 93.10 to 95.60; y 9.00 to 210.35 |
+| vccd | inout | met4 | straps | x 111.56 to 114.06, 170.92 to 172.52, 198.06 to 199.66, 225.20 to 226.80; y 4.50 to 210.35 |
+| vss | inout | met4 | straps | x 89.60 to 92.10, 157.35 to 158.95, 184.49 to 186.09, 211.63 to 213.23; y 0.00 to 210.35 |
+
+![The receiver](plots/receiver.png)
+
+The receiver is 117.06 by 201.36 um (23,571 um²). The tracker stands upright
+with the core turned over it, pins down onto a channel. The level shifter
+and the bias mirror stand west of them, and a row of kit cells (the control
+buffers, the AND gate of the logic's clock, the clock gate and the output
+buffer) east of
+the tracker. Each net runs on straight metal2 and metal3 tracks. ls_out
+rises on metal3 from the level shifter to the tracker and the core, the
+baseline on metal2 from the tracker to the core, and vbn on a metal3 column
+west of the leaves. The logic bus passes under the tracker below a vss
+shield track, and bias_en crosses ls_out once, in metal1 under a grounded
+metal2 plate. Metal4 straps carry vss, vdd and vccd over the whole height.
+The receiver is clean in both DRC decks and matches spice/receiver.spice in
+LVS (121 devices, 12 ports) in its own configuration (CI_RUN_MACRO).
+
+In the receiver's extraction, no clock or logic input couples to ls_out or
+the baseline at all (clk, clk_seq, clk_gated, enable, clk_en, bias_en,
+precharge, track, rx and rx_data, 0 fF each). The buffered controls that
+end on the tracker and the level shifter couple a little: bias_en_i 0.787 fF
+to ls_out, precharge_i 0.099 and 0.147 fF to ls_out and the baseline, and
+track_i 0.147 fF to the baseline. None of them moves while a command is
+received. ls_out carries 35.1 fF in all and the baseline 45.1 fF, most of it
+the tracker's own wiring (`make receiver-match`, CI_RUN_MACRO). The wiring
+between the blocks, the receiver's extraction less its four leaves', adds
+17.0 fF to vbn, 13.5 fF to ls_out, 1.0 fF to the baseline and 4.5 fF to rx.
+That is less than the estimates that the block benches still carry (40, 20,
+15 and 10 fF), so those benches load the nets on the heavy side.
+
+The four analog leaves are drawn by short gdstk scripts (layout/) on the
+kit's Magic device bodies, and the receiver and the top by one script each
+from the leaves' and the logic top's GDS, with no router. Each leaf is clean
+in Magic's and KLayout's DRC and matches its schematic in netgen LVS in its
+own configuration (CI_RUN_MACRO).
+
+![Drawn blocks](plots/layout.png)
 
 | Block | Size | Area | Drawn |
 |---|---|---|---|
