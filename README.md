@@ -95,33 +95,39 @@ receiver's extraction gives. The
 kit's logic cells are their SPICE netlists. Row macro_errors runs the whole
 macro's extraction, the logic top as its routed kit cells, with no d_cosim.
 
-The figures below come from `.ci/run` in a fresh clone at commit 2b4b940, under
-/work/Fresh-CI (a path with capitals) beside the shared documents, and the
-model's at ss_cold and ff_hot from `make curves` at commit 89bced0, whose
-circuits, layout and logic are those of 2b4b940. The worst corner is given for each
-row. In the source column, "four blocks extracted" means the bench runs all
-four analog blocks from their extractions, and "extracted, schematic core"
-the extracted bias mirror, level shifter and tracker with the bench's own
-extractor and restorer schematics.
+The figures below come from `signoff run signoff/kea_rail.toml` at commit
+2f09c98, with the receiver drawn, and the model's at ss_cold and ff_hot from
+`make curves` at commit 89bced0, before the receiver was drawn. The worst
+corner is given for each row. In the source column, "receiver extracted"
+means the bench runs the receiver's extraction, the nets between the blocks
+included, "extracted, schematic core" the extracted bias mirror, level
+shifter and tracker with the bench's own extractor and restorer schematics,
+and "whole extraction" the macro's top with the logic as its routed kit
+cells. signoff marks the rows on the receiver "met on the schematic" because
+each of those benches also drives the clock through a kit buffer of its own,
+outside the macro, from the kit's SPICE; the receiver in every such run is
+its extraction, as the first lines of the run's cells.spice show (`* receiver,
+extracted by Magic`).
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
-| Half-symbol errors, 127-bit PRBS7, droop and ripple | 0 | 0 | every corner | four blocks extracted |
-| Rail edge to output delay, worst edge | ≤ 25 ns | 14.64 ns | ss_cold | four blocks extracted |
-| Enable to first valid bit, droop from enable | ≤ 2 us | 0.922 us | every corner | four blocks extracted |
-| Enable to first valid bit, rail already at 1.48 V | ≤ 2 us | 0.922 us | ss_cold | four blocks extracted |
-| The same two, the wake-up sequence's own target | ≤ 1 us | 0.922 us | every corner | four blocks extracted |
-| Active supply current, analog pin | ≤ 90 uA | 46.6 uA | tt | four blocks extracted |
-| Analog power-down current, reference gated | ≤ 200 nA | 174.5 nA | ff_hot | four blocks extracted |
-| Analog current 1 to 2 us after entering power-down | ≤ 200 nA | 175.8 nA | ff_hot | four blocks extracted |
-| Analog power-down current, stretch goal | ≤ 30 nA (tt) | 1.11 nA | tt | four blocks extracted |
-| Logic supply current in power-down, clock running | ≤ 200 nA | 4.89 nA | ss_cold | four blocks extracted |
-| Logic top leakage, clock stopped, reported | none | 4.26 nA (tt), 35.37 nA (ff_hot) | | synthesised kit cells |
+| Half-symbol errors, 127-bit PRBS7, droop and ripple | 0 | 0 | every corner | receiver extracted |
+| Half-symbol errors after ready, wake-up with droop and data, logic as kit cells | 0 | MACRO_ERRORS | every corner | whole extraction |
+| Rail edge to output delay, worst edge | ≤ 25 ns | 14.97 ns | ss_cold | receiver extracted |
+| Enable to first valid bit, droop from enable | ≤ 2 us | 0.922 us | every corner | receiver extracted |
+| Enable to first valid bit, rail already at 1.48 V | ≤ 2 us | 0.922 us | ss_cold | receiver extracted |
+| The same two, the wake-up sequence's own target | ≤ 1 us | 0.922 us | every corner | receiver extracted |
+| Active supply current, analog pin | ≤ 90 uA | 46.5 uA | tt | receiver extracted |
+| Analog power-down current, reference gated | ≤ 200 nA | 174.5 nA | ff_hot | receiver extracted |
+| Analog current 1 to 2 us after entering power-down | ≤ 200 nA | 175.8 nA | ff_hot | receiver extracted |
+| Analog power-down current, stretch goal | ≤ 30 nA (tt) | 1.11 nA | tt | receiver extracted |
+| Logic supply current in power-down, clock running | ≤ 200 nA | 10.17 nA | ss_cold | receiver extracted |
+| Logic top leakage, clock stopped, reported | none | 4.52 nA (tt), 35.34 nA (ff_hot) | | synthesised kit cells |
 | Threshold offset, three sigma of 30 samples | ≤ 20 mV | 7.47 mV | tt | bias mirror, level shifter and core extracted (the bench has no tracker) |
-| Model against transistors, smallest decodable step, half-symbols 40 to 261 (2.0 to 13.1 us, the whole droop ramp and 1.1 us of its bottom) | ≤ 15% (tt) | 3.47% | tt | model and four blocks extracted |
-| Smallest decodable step, stretch goal, same window | ≤ 75 mV (tt) | 56.25 mV | tt | four blocks extracted |
-| ls_out less baseline, clock disturbance peak to peak | ≤ 2 mV | 0.142 mV | ff_hot | four blocks extracted |
-| Baseline tracker time constant | 0.5 to 1 us | 0.588 to 0.860 us | ff_hot | four blocks extracted |
+| Model against transistors, smallest decodable step, half-symbols 40 to 261 (2.0 to 13.1 us, the whole droop ramp and 1.1 us of its bottom) | ≤ 15% (tt) | 3.78% | tt | model and receiver extracted |
+| Smallest decodable step, stretch goal, same window | ≤ 75 mV (tt) | 56.25 mV | tt | receiver extracted |
+| ls_out less baseline, clock disturbance peak to peak | ≤ 2 mV | 0.180 mV | ff_hot | receiver extracted |
+| Baseline tracker time constant | 0.5 to 1 us | 0.583 to 0.855 us | ff_hot | receiver extracted |
 | Extractor tail margin at a 1.48 V rail | ≥ 0 mV | 99.0 mV | ss_cold | extracted, schematic core |
 | Level shifter gain at 20 MHz, every block on vbn | ≥ 0.9 | 0.950 | ff_hot | extracted, schematic core |
 | Level shifter gain at 20 MHz, 1.48 V rail | ≥ 0.9 | 0.960 | ss_cold | extracted, schematic core |
@@ -130,25 +136,28 @@ extractor and restorer schematics.
 | Restorer gap, clock high, 1.48 V rail | ≤ 10 mV | 3.08 mV | ss_cold | extracted, schematic core |
 | Restorer gap, clock low | ≥ 50 mV | 81.2 mV | ff_hot | extracted, schematic core |
 | Restorer gap, clock low, 1.48 V rail | ≥ 50 mV | 85.2 mV | ss_cold | extracted, schematic core |
-| Bias line in power-down | ≤ 10 mV | 0.46 mV | ff_hot | four blocks extracted |
-| Frames to this macro missed, droop and ripple | 0 | 0 | every corner | four blocks extracted, logic top in d_cosim |
-| Frames falsely accepted or wake-ups raised, same run | 0 | 0 | every corner | four blocks extracted, logic top in d_cosim |
-| Enable to idle, listen high, still rail | ≤ 7.5 us (tt) | 7.177 us | tt | four blocks extracted, logic top in d_cosim |
+| Bias line in power-down | ≤ 10 mV | 0.46 mV | ff_hot | receiver extracted |
+| Frames to this macro missed, droop and ripple | 0 | 0 | every corner | receiver extracted, logic top in d_cosim |
+| Frames falsely accepted or wake-ups raised, same run | 0 | 0 | every corner | receiver extracted, logic top in d_cosim |
+| Enable to idle, listen high, still rail | ≤ 7.5 us (tt) | 7.177 us | tt | receiver extracted, logic top in d_cosim |
 | Sequencer self-checking testbench, failed checks | 0 | 0 of 2,543,769 | | RTL in Icarus |
 | Logic top outputs unknown after reset | 0 | 0 | | RTL in Icarus |
 | Correlator testbench, frames missed | 0 | 0 of 539 | | RTL in Icarus |
 | Correlator testbench, false accepts and wake-ups | 0 | 0 | | RTL in Icarus |
-| Logic top worst slack, slow corner, 5% derate | ≥ 0 ns | 1.001 ns (hold) | | stock flow, routed |
-| Logic top worst slack, fast corner, 5% derate | ≥ 0 ns | 0.158 ns (hold) | | stock flow, routed |
+| Logic top worst slack, slow corner, 5% derate | ≥ 0 ns | 1.023 ns (hold) | | stock flow, routed, 100 by 100 um |
+| Logic top worst slack, fast corner, 5% derate | ≥ 0 ns | 0.165 ns (hold) | | stock flow, routed, 100 by 100 um |
 | Logic top routing violations | 0 | 0 | | stock flow, routed |
 
 The 1 us wake-up rows, the power-down entry row and the rows of the
 correlator and the listen mode are the project's own, beside the
 specification's rows. Each drawn block also has a configuration of
 its own (signoff/core.toml, bias_mirror.toml, level_shifter.toml,
-baseline_tracker.toml) that judges it alone. Each is clean in Magic's and
-KLayout's DRC, matches its schematic in netgen LVS, and meets its rows on its
-extracted netlist, in the same CI run. The core's gaps are taken at its own
+baseline_tracker.toml, receiver.toml and macro.toml) that judges it alone.
+Each is clean in Magic's and KLayout's DRC, matches its schematic in netgen
+LVS, and meets its rows on its extracted netlist. The leaves' figures below
+come from the CI run at commit 2b4b940 (their layouts and schematics have not
+changed since), and the receiver's and the macro's from the runs named in
+the table. The core's gaps are taken at its own
 inputs, where the restorer's limits are referred through the extractor's
 gain (10 mV over at most 6, and 50 mV over at least 4).
 
@@ -170,6 +179,8 @@ gain (10 mV over at most 6, and 50 mV over at least 4).
 | Baseline tracker time constant | 0.5 to 1 us | 0.585 to 0.857 us | ff_hot | baseline_tracker |
 | The same, ss, -40 C, low passives, 1.7 V | 0.5 to 1 us | 0.515 us | | baseline_tracker |
 | The same, ff, 85 C, high passives, 1.9 V | 0.5 to 1 us | 0.971 us | | baseline_tracker |
+| Baseline tracker time constant through the drawn receiver | 0.5 to 1 us | 0.583 to 0.855 us | ff_hot | receiver (`signoff run` at commit 4db57b9) |
+| Half-symbol errors after ready, wake-up with droop and data, whole extraction | 0 | MACRO_ERRORS | every corner | macro (MACRO_ERRORS_RUN) |
 
 Nine planted faults, each a patch that the sign-off applies to a copy, are
 caught in the same run. The macro's configuration holds the restorer's hold
@@ -183,7 +194,7 @@ gate tied to bias_en (LVS), and the tracker's a segment drawn a tenth of its
 length (row tau_us).
 
 The active current is that of the analog pin (vdd) alone. Beside it, at tt,
-the logic pin (vccd) draws 1.44 uA and the bench's 5 uA reference 10.4 uA from
+the logic pin (vccd) draws 1.60 uA and the bench's 5 uA reference 10.4 uA from
 the rail, both printed by the link bench. The logic figures of the macro
 benches leave out the logic top, which runs in d_cosim and draws no current in
 ngspice. Its leakage comes from the power-down bench, which runs the logic top
@@ -200,7 +211,7 @@ its own block runs at the corner: the level shifter's gain, the tracker's time
 constant, the extractor's gain and pole, the decide path to the restorer's
 load nodes, the core's gaps and delay, the clock disturbance and the .noise
 estimate. At tt the transistors decode down to 56.25 mV and the model gives
-58.20 mV, 3.47% apart (CI run above). `make curves` runs it at the three
+58.38 mV, 3.78% apart (run above). `make curves` runs it at the three
 corners with a 30-sample mismatch run and draws the datasheet's error-rate
 curves, which are model figures.
 
@@ -208,12 +219,13 @@ The correlator looks for a 16 half-symbol sync word, which holds runs of
 three and so never appears in Manchester data, then decodes an address, a
 command and a CRC-8 (the frame table is in the datasheet). The frames bench
 sends a frame to another address and one to the macro's own through the droop
-and the ripple, on the four extracted blocks with the logic top in d_cosim,
+and the ripple, on the extracted receiver with the logic top in d_cosim,
 and the macro accepts exactly the second at every corner. With listen high
 and a still rail the logic goes idle 7.177 us after enable at tt (listen
 bench), which makes an empty wake-up cost 653 pJ from the vdd and vccd pins
 and, at one a millisecond, 371 nA on average with the power-down currents
-added (CI run above; the logic top's own switching is not simulated). The
+added (CI run at commit 2b4b940, before the receiver was drawn; the logic
+top's own switching is not simulated). The
 model's frame error rate, from its half-symbol error rates over the frame's
 64 half-symbols, falls below 1e-12 from a step of 85.5 to 91.5 mV with a
 three-sigma offset (`make curves` at commit 89bced0).
@@ -318,11 +330,19 @@ This runs the tests:
 make test
 ```
 
+`make macro` builds the macro's GDS and LEF (build/gds/kea_rail.gds and
+build/lef/kea_rail.lef), with the four leaves, the receiver and the logic top
+through the stock flow before it. `make macro-link` runs the link's whole
+PRBS7 pattern on the macro's whole extraction at tt, outside CI, and prints
+its half-symbol errors.
+
 `.ci/run` installs what the project uses, builds everything from source (the
-four drawn blocks too), runs the tests and then `signoff run` whole on each
-configuration in signoff/: the macro (kea_rail.toml) and each drawn block
-(core.toml, bias_mirror.toml, level_shifter.toml, baseline_tracker.toml). It
-prints its elapsed time.
+drawn blocks and the macro too), runs the tests and then `signoff run` whole
+on each configuration in signoff/: the receiver's benches with the logic in
+d_cosim (kea_rail.toml), each drawn leaf (core.toml, bias_mirror.toml,
+level_shifter.toml, baseline_tracker.toml), the receiver (receiver.toml) and
+the whole macro (macro.toml), which runs beside the others because its three
+corner runs are the longest. It prints its elapsed time.
 
 ## Tools
 
@@ -337,13 +357,14 @@ is on the pending list.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file, the layout core of extractor and restorer (core.spice) and the macro top (kea_rail.spice) |
-| layout/ | one gdstk script and one device-body list a drawn block, the shared helpers (common.py, body.tcl) and the plot script |
+| spice/ | one block a file, the layout core of extractor and restorer (core.spice), the receiver (receiver.spice) and the macro's top over the receiver and the routed logic top (kea_rail.spice) |
+| layout/ | one gdstk script and one device-body list a drawn leaf, the receiver's and the top's scripts (receiver.py, kea_rail.py), the macro's LEF writer (macro_lef.py), the shared helpers (common.py, body.tcl) and the plot script |
 | rtl/ | the logic top, the wake-up sequencer and the correlator |
-| flow/ | the logic top's configuration and script for the stock OpenROAD flow |
+| verilog/ | the macro's Verilog view for a chip's netlist |
+| flow/ | the logic top's configuration and script for the stock OpenROAD flow, with its pin, supply-strap and abstract steps for the macro |
 | tb/ | ngspice testbenches, the model bench's decks (tb/model) and the logic's SystemVerilog testbenches |
 | kea_rail/ | the command frame, the stimulus writer for the PRBS7 and frames benches, the error and frame counters, the error model and its bench, and the sequencer bench's runner |
-| tools/ | the sizing table generator (`make tables`), the kit-cell netlist writer, the matched-net capacitance reader (`make core-match`) and the plot scripts |
+| tools/ | the sizing table generator (`make tables`), the kit-cell netlist writers (for the synthesised and the routed logic top), the matched-net capacitance reader (`make core-match`, `make receiver-match`), the pin table writer and the plot scripts |
 | doc/ | datasheet, design review, crossing runs, sizing tables, error-rate table and design notes |
 | crossings/ | the configuration of the crossing runs, outside CI |
 | signoff/ | sign-off configuration, the locked limits and the pending list |

@@ -20,18 +20,22 @@ wake-up that hears no sync word ends 6.4 us after ready.
 
 Every figure below names its source: the extracted layout, the schematic, the
 model, or the RTL. All four analog blocks are drawn (the bias mirror, the level
-shifter, the baseline tracker, and the extractor and restorer as one core).
-"Extracted" means that the bench runs all four from their extracted netlists;
-"extracted, schematic core" that it runs the extracted bias mirror, level
-shifter and tracker with its own extractor and restorer schematics. The kit's
-logic cells are their SPICE netlists, and the nets between the blocks carry
-estimated wire loads until the macro is assembled. Unless a row says
-otherwise, bench figures come from the sign-off in `.ci/run` in a fresh clone
-at commit 2b4b940, and the model and minimum-step figures at ss_cold and ff_hot
-from `make curves` at commit 89bced0, which has the same circuits, layout and
-logic (tt is in both and the same). The three columns are the corners ss_cold (ss, 1.7 V, -40 C, high res
-and cap), tt (1.8 V, 27 C, typical res and cap) and ff_hot (ff, 1.9 V, 85 C,
-low res and cap), as they were run.
+shifter, the baseline tracker, and the extractor and restorer as one core),
+and so are the receiver that joins them with the kit cells between them and
+the macro's top. "Extracted" means that the bench runs the receiver's
+extraction, the nets between the blocks included; "extracted, schematic
+core" that it runs the extracted bias mirror, level shifter and tracker with
+its own extractor and restorer schematics and estimated loads on the nets
+between blocks. The kit cells that a bench adds of its own (the clock's
+buffer, the synthesised logic top of the power-down bench) are their SPICE
+netlists. Unless a row says otherwise, bench figures come from `signoff run
+signoff/kea_rail.toml` at commit 2f09c98, the block rows of the level
+shifter, the core and the bias mirror from the CI run at commit 2b4b940
+(those blocks have not changed since), and the model and minimum-step
+figures at ss_cold and ff_hot from `make curves` at commit 89bced0. The
+three columns are the corners ss_cold (ss, 1.7 V, -40 C, high res and cap),
+tt (1.8 V, 27 C, typical res and cap) and ff_hot (ff, 1.9 V, 85 C, low res
+and cap), as they were run.
 
 ## Pins
 
@@ -87,23 +91,23 @@ for every device on the core rail.
 | Parameter | ss_cold | tt | ff_hot | Unit | Source |
 |---|---|---|---|---|---|
 | Half-symbol errors, 127-bit PRBS7, 150 mV steps, droop and ripple | 0 | 0 | 0 | | extracted, link |
-| Rail edge to rx_data delay, worst edge | 14.64 | 12.17 | 10.66 | ns | extracted, link |
+| Rail edge to rx_data delay, worst edge | 14.97 | 12.35 | 10.79 | ns | extracted, link |
 | Enable to first valid bit, droop from enable | 0.922 | 0.922 | 0.922 | us | extracted, wake |
 | Enable to first valid bit, rail already at 1.48 V | 0.922 | | | us | extracted, wake_drooped |
 | Enable to ready | 0.73 to 0.78 | 0.73 to 0.78 | 0.73 to 0.78 | us | RTL, 14.5 periods after the first counted clock edge |
-| Smallest decodable step, nominal die, half-symbols 40 to 261 (2.0 to 13.1 us, the whole 0.22 V droop and 1.1 us of its bottom) | 63.28 | 56.25 | 50.39 | mV | extracted, model bench |
-| The same from the model | 65.87 | 58.20 | 52.03 | mV | model, model bench |
-| Model against transistors | 4.09 | 3.47 | 3.25 | % | model bench |
+| Smallest decodable step, nominal die, half-symbols 40 to 261 (2.0 to 13.1 us, the whole 0.22 V droop and 1.1 us of its bottom) | 63.28 | 56.25 | 50.39 | mV | extracted, model bench (ss_cold and ff_hot before the receiver was drawn) |
+| The same from the model | 65.87 | 58.38 | 52.03 | mV | model, model bench |
+| Model against transistors | 4.09 | 3.78 | 3.25 | % | model bench |
 | Threshold offset at the rail, three sigma of 30 samples | | 7.47 | | mV | bias mirror, level shifter and core extracted, offset |
-| Active current, vdd pin, averaged over the PRBS | 41.8 | 46.6 | 50.6 | uA | extracted, link |
-| Active current, vccd pin | 1.28 | 1.44 | 1.64 | uA | extracted, link |
-| Power-down current, vdd pin, reference gated | 0.06 | 1.11 | 174.5 | nA | extracted, powerdown |
-| vdd pin from 1 to 2 us after entering power-down | 0.98 | 2.34 | 175.8 | nA | extracted, powerdown_entry |
-| Power-down current, vccd pin, clock running | 4.89 | 2.63 | 0.73 | nA | extracted, powerdown |
-| Logic top leakage, clock stopped | 3.46 | 4.26 | 35.37 | nA | synthesised cells, powerdown |
-| Baseline tracker time constant | 0.860 | 0.723 | 0.588 | us | extracted, tracker |
-| Clock disturbance of ls_out less baseline, peak to peak | 0.096 | 0.114 | 0.142 | mV | extracted, disturb |
-| Input-referred noise at the extractor input, rms | 197 | 240 | 273 | uV | extracted, model bench (.noise) |
+| Active current, vdd pin, averaged over the PRBS | 41.8 | 46.5 | 50.5 | uA | extracted, link |
+| Active current, vccd pin | 1.45 | 1.60 | 1.80 | uA | extracted, link |
+| Power-down current, vdd pin, reference gated | 0.07 | 1.11 | 174.5 | nA | extracted, powerdown |
+| vdd pin from 1 to 2 us after entering power-down | 0.98 | 2.33 | 175.8 | nA | extracted, powerdown_entry |
+| Power-down current, vccd pin, clock running | 10.17 | 5.39 | 0.15 | nA | extracted, powerdown |
+| Logic top leakage, clock stopped | 3.98 | 4.52 | 35.34 | nA | synthesised cells, powerdown |
+| Baseline tracker time constant | 0.855 | 0.717 | 0.583 | us | extracted, tracker |
+| Clock disturbance of ls_out less baseline, peak to peak | 0.101 | 0.123 | 0.180 | mV | extracted, disturb |
+| Input-referred noise at the extractor input, rms | 197 | 240 | 273 | uV | extracted, model bench (.noise; ss_cold and ff_hot before the receiver was drawn) |
 | ls_out as a share of the rail | 0.573 | 0.704 | 0.811 | | extracted, schematic core, level_shifter |
 | Level shifter gain at 20 MHz | 0.962 | 0.956 | 0.950 | | extracted, schematic core, level_shifter |
 | Gain from vbn to ls_out at 20 MHz | 0.022 | 0.014 | 0.008 | | level shifter extracted, level_shifter_isolation |
@@ -128,7 +132,7 @@ run.
 At the bottom of the droop, on a 1.48 V rail at ss_cold, ls_out sits at 0.513
 of the rail, the level shifter gain is 0.960, the restorer's gaps 3.08 mV and
 85.2 mV, the core's gaps 1.29 mV and 17.1 mV, and ls_out reaches the rail
-37.2 ns after bias_en falls (CI run above). The extractor's tail keeps 99.0 mV above its saturation voltage there (headroom
+37.2 ns after bias_en falls (runs above). The extractor's tail keeps 99.0 mV above its saturation voltage there (headroom
 bench, extracted, schematic core), with 17.9 uA in the tail and a level
 shifter load VSG of 0.720 V. The extractor's gain there was 5.37 in an
 earlier run (schematic blocks, commit 9f86711). The supply network's ringing
@@ -274,16 +278,19 @@ the synthesised logic's own switching is not in the figure. The average
 current adds one wake-up's charge a millisecond to the power-down currents of
 the vdd and vccd pins and the logic's leakage at tt (1.11, 2.63 and 4.26 nA,
 powerdown bench). The frames and listen figures come from the CI run at
-commit 2b4b940.
+commit 2b4b940, before the receiver was drawn. The run at commit 2f09c98,
+on the drawn receiver, gives the same idle time and no missed or false
+frame.
 
 The logic's self-checking testbench sends clean frames at both symbol phases,
 a frame to every other address, every single and every pair of corrupted
 half-symbols from the sync to the end of the check, and 1,000,000 half-symbols
 of random data, and it misses no frame and accepts none that it should not
 (539 frames to accept, 1,257,003 checks, correlator bench). The logic top
-goes through the stock flow with 1.001 ns of slack at the slow corner and
-0.158 ns at the fast one, both hold, and no routing violation (flow bench).
-Both figures come from the CI run at commit 2b4b940.
+goes through the stock flow as a 100 by 100 um block for the macro, with
+1.023 ns of slack at the slow corner and 0.165 ns at the fast one, both
+hold, and no routing violation (flow bench, `signoff run
+signoff/kea_rail.toml` at commit 2f09c98).
 
 The model gives the frame error rate as the chance that any of the 64
 half-symbols from the sync to the check is wrong, each with its own margin on
