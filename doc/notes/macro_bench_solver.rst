@@ -23,3 +23,12 @@ about 9.5 minutes were the operating point (it needs dynamic gmin stepping
 under KLU) and under 2 minutes the 0.4 us. The time step and the
 tolerances are those of the wake and link benches of the receiver. KLU
 breaks .noise in ngspice, and these benches run no .noise.
+
+With KLU the three corners still ran past the bench's first limit of 60
+minutes when they ran beside the receiver's sign-off, up to eight runs on
+the machine's 8 cores, and signoff stopped them. Runs on a full machine slow
+one another: a copy of the tt deck, started when fewer runs were going,
+reached 4.0 us of the 4.6 us in 45 minutes, and was then stopped to free
+memory for CI. The bench's limit is now 150 minutes, and in the CI
+run at commit ba4860d the three corners took 3868 to 4202 s and gave no
+error after ready.

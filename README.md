@@ -95,8 +95,9 @@ receiver's extraction gives. The
 kit's logic cells are their SPICE netlists. Row macro_errors runs the whole
 macro's extraction, the logic top as its routed kit cells, with no d_cosim.
 
-The figures below come from `signoff run signoff/kea_rail.toml` at commit
-2f09c98, with the receiver drawn, and the model's at ss_cold and ff_hot from
+The figures below come from `.ci/run` in a fresh clone at commit ba4860d,
+under /work/Fresh-CI (a path with capitals) beside the shared documents,
+with the receiver and the macro drawn, and the model's at ss_cold and ff_hot from
 `make curves` at commit 89bced0, before the receiver was drawn. The worst
 corner is given for each row. In the source column, "receiver extracted"
 means the bench runs the receiver's extraction, the nets between the blocks
@@ -112,7 +113,7 @@ extracted by Magic`).
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
 | Half-symbol errors, 127-bit PRBS7, droop and ripple | 0 | 0 | every corner | receiver extracted |
-| Half-symbol errors after ready, wake-up with droop and data, logic as kit cells | 0 | MACRO_ERRORS | every corner | whole extraction |
+| Half-symbol errors after ready, wake-up with droop and data, logic as kit cells | 0 | 0 | every corner | whole extraction |
 | Rail edge to output delay, worst edge | ≤ 25 ns | 14.97 ns | ss_cold | receiver extracted |
 | Enable to first valid bit, droop from enable | ≤ 2 us | 0.922 us | every corner | receiver extracted |
 | Enable to first valid bit, rail already at 1.48 V | ≤ 2 us | 0.922 us | ss_cold | receiver extracted |
@@ -156,8 +157,8 @@ baseline_tracker.toml, receiver.toml and macro.toml) that judges it alone.
 Each is clean in Magic's and KLayout's DRC, matches its schematic in netgen
 LVS, and meets its rows on its extracted netlist. The leaves' figures below
 come from the CI run at commit 2b4b940 (their layouts and schematics have not
-changed since), and the receiver's and the macro's from the runs named in
-the table. The core's gaps are taken at its own
+changed since), and the receiver's and the macro's from the CI run at commit
+ba4860d. The core's gaps are taken at its own
 inputs, where the restorer's limits are referred through the extractor's
 gain (10 mV over at most 6, and 50 mV over at least 4).
 
@@ -179,8 +180,8 @@ gain (10 mV over at most 6, and 50 mV over at least 4).
 | Baseline tracker time constant | 0.5 to 1 us | 0.585 to 0.857 us | ff_hot | baseline_tracker |
 | The same, ss, -40 C, low passives, 1.7 V | 0.5 to 1 us | 0.515 us | | baseline_tracker |
 | The same, ff, 85 C, high passives, 1.9 V | 0.5 to 1 us | 0.971 us | | baseline_tracker |
-| Baseline tracker time constant through the drawn receiver | 0.5 to 1 us | 0.583 to 0.855 us | ff_hot | receiver (`signoff run` at commit 4db57b9) |
-| Half-symbol errors after ready, wake-up with droop and data, whole extraction | 0 | MACRO_ERRORS | every corner | macro (MACRO_ERRORS_RUN) |
+| Baseline tracker time constant through the drawn receiver | 0.5 to 1 us | 0.583 to 0.855 us | ff_hot | receiver |
+| Half-symbol errors after ready, wake-up with droop and data, whole extraction | 0 | 0 | every corner | macro |
 
 Nine planted faults, each a patch that the sign-off applies to a copy, are
 caught in the same run. The macro's configuration holds the restorer's hold
@@ -244,6 +245,14 @@ mismatch samples at ss_cold, all on the four drawn blocks. Every row was met
 in all 55 cases (`make crossings` at commit dc38eac). They are recorded in
 doc/crossings.md.
 
+![The macro](doc/plots/macro.png)
+
+The macro is 239.06 by 213.36 um (51,005 um²): the receiver (117.06 by
+201.36 um) on the west, the logic top (100 by 100 um) on the east, and the
+channel between them. Its pin table, with each pin's layer, edge and
+position, is in the datasheet. `make macro-plot` draws the picture again,
+and `make layout-plot` the receiver's and the leaves'.
+
 ![Drawn blocks](doc/plots/layout.png)
 
 The four drawn blocks, side by side at one scale: the bias mirror (19.4 by
@@ -282,32 +291,39 @@ names as later work is built.
 
 ## Run times
 
-`.ci/run` in a fresh clone at commit 2b4b940 took 15 min 03 s in all on 8
-cores, of which the macro's sign-off spent 588 s on its rows and 47 s on its
-faults. Its bench runs went up to eight at once, so each took longer than it
-would alone. Their wall times, read from the times of their files, were:
+`.ci/run` in a fresh clone at commit ba4860d took 81 min 49 s in all on 8
+cores, against 15 min 03 s at commit 2b4b940 before the macro was drawn, so
+it is well past the specification's aim of 30 minutes. The macro's
+configuration (signoff/macro.toml) starts first and runs its three corners
+of macro_errors on three cores beside the other configurations, and those
+three runs set the wall time: 3868 s at tt, 4081 s at ss_cold and 4202 s at
+ff_hot on the whole extraction (4789 devices, each run near 3 GB of memory).
+Up to nine runs went at once, so every bench took longer than it would alone,
+about three times as long as at commit 2b4b940. The wall times of the other
+benches, read from the times of their files, were:
 
 | Bench | Seconds a run | Runs |
 |---|---|---|
-| model | 528 | tt in CI, three corners in `make curves` |
-| powerdown | 484 to 516 | 3 corners |
-| flow | 77 | one, no corner |
-| link | 72 to 74 | 3 corners |
-| frames | 53 to 54 | 3 corners |
-| sequencer | 41 | one, no corner |
-| listen | 33 | tt |
-| disturb | 24 to 27 | 3 corners |
-| wake | 22 to 24 | 3 corners |
-| wake_drooped | 22 | ss_cold at 1.48 V |
-| correlator | 22 | one, no corner |
-| powerdown_entry | 17 to 20 | 3 corners |
-| tracker | 14 to 15 | 3 corners |
-| restorer | 3 to 4 | 3 corners and ss_cold at 1.48 V |
-| offset | 2 or less | 30 mismatch samples at tt |
-| level_shifter, extractor, bias_mirror, headroom | 1 or less | 3 corners (headroom: ss_cold at 1.48 V) |
+| macro_wake | 3868 to 4202 | 3 corners, whole extraction |
+| model | 1569 | tt in CI, three corners in `make curves` |
+| powerdown | 1491 to 1540 | 3 corners |
+| flow | 284 | one, no corner |
+| link | 234 to 260 | 3 corners |
+| frames | 160 to 183 | 3 corners |
+| sequencer | 128 | one, no corner |
+| listen | 84 | tt |
+| wake | 76 to 81 | 3 corners |
+| disturb | 61 to 66 | 3 corners |
+| wake_drooped | 58 | ss_cold at 1.48 V |
+| correlator | 57 | one, no corner |
+| powerdown_entry | 52 to 56 | 3 corners |
+| tracker | 44 to 60 | 3 corners |
+| restorer | 7 to 11 | 3 corners and ss_cold at 1.48 V |
+| offset | 7 or less | 30 mismatch samples at tt |
+| level_shifter, extractor, bias_mirror, headroom | 3 or less | 3 corners (headroom: ss_cold at 1.48 V) |
 
-The model bench and the three power-down runs are the longest runs of
-`signoff run`, so they set the least wall time of the sign-off. The power-down
+Beside the macro's runs, the model bench and the three power-down runs are
+the longest runs of `signoff run signoff/kea_rail.toml`. The power-down
 bench runs the 275 kit cells of the synthesised logic top at transistor
 level. The planted faults rerun their rows or their
 block's LVS: the restorer, sequencer and correlator faults rerun the restorer,

@@ -29,7 +29,7 @@ its own extractor and restorer schematics and estimated loads on the nets
 between blocks. The kit cells that a bench adds of its own (the clock's
 buffer, the synthesised logic top of the power-down bench) are their SPICE
 netlists. Unless a row says otherwise, bench figures come from `signoff run
-signoff/kea_rail.toml` at commit 2f09c98, the block rows of the level
+signoff/kea_rail.toml` in the CI run at commit ba4860d, the block rows of the level
 shifter, the core and the bias mirror from the CI run at commit 2b4b940
 (those blocks have not changed since), and the model and minimum-step
 figures at ss_cold and ff_hot from `make curves` at commit 89bced0. The
@@ -278,7 +278,7 @@ the synthesised logic's own switching is not in the figure. The average
 current adds one wake-up's charge a millisecond to the power-down currents of
 the vdd and vccd pins and the logic's leakage at tt (1.11, 2.63 and 4.26 nA,
 powerdown bench). The frames and listen figures come from the CI run at
-commit 2b4b940, before the receiver was drawn. The run at commit 2f09c98,
+commit 2b4b940, before the receiver was drawn. The CI run at commit ba4860d,
 on the drawn receiver, gives the same idle time and no missed or false
 frame.
 
@@ -290,7 +290,7 @@ of random data, and it misses no frame and accepts none that it should not
 goes through the stock flow as a 100 by 100 um block for the macro, with
 1.023 ns of slack at the slow corner and 0.165 ns at the fast one, both
 hold, and no routing violation (flow bench, `signoff run
-signoff/kea_rail.toml` at commit 2f09c98).
+signoff/kea_rail.toml` in the CI run at commit ba4860d).
 
 The model gives the frame error rate as the chance that any of the 64
 half-symbols from the sync to the check is wrong, each with its own margin on
@@ -384,9 +384,25 @@ signal pins to the north edge. Two metal3 bars along the south edge join the
 vss and vccd straps of both cells. The macro is clean in Magic's and
 KLayout's DRC, matches spice/kea_rail.spice in netgen LVS (4789 devices, 30
 pins), and its LEF passes the sign-off's check against the layout
-(CI_RUN_MACRO). `make macro` writes build/gds/kea_rail.gds and
+(CI run at commit ba4860d). `make macro` writes build/gds/kea_rail.gds and
 build/lef/kea_rail.lef, and verilog/kea_rail.v is its view for a chip's
 netlist.
+
+The receiver and the top each have one row of their own, on their own
+extraction (CI run at commit ba4860d). macro_errors runs the wake bench's
+enable, droop and data through the whole extraction, the logic top as its
+routed kit cells on vccd, with no co-simulation. On it the first valid bit
+still comes 0.922 us after enable at every corner, as on the receiver with
+the logic in d_cosim.
+
+| Row | Limit | ss_cold | tt | ff_hot | Configuration |
+|---|---|---|---|---|---|
+| Baseline tracker time constant through the receiver | 0.5 to 1 us | 0.855 | 0.717 | 0.583 | receiver |
+| Half-symbol errors after ready, wake-up with droop and data | 0 | 0 | 0 | 0 | macro |
+
+The CI run that signs off the drawn macro takes 81 min 49 s on 8 cores, most
+of it the three corners of macro_errors, each over an hour on the whole
+extraction beside the other configurations' runs (the README's run times).
 
 Every signal pin is a 0.2 by 1.0 um metal2 rectangle on the north edge but
 iref, a metal3 rectangle on the west edge. The supplies are full-height
@@ -444,7 +460,7 @@ west of the leaves. The logic bus passes under the tracker below a vss
 shield track, and bias_en crosses ls_out once, in metal1 under a grounded
 metal2 plate. Metal4 straps carry vss, vdd and vccd over the whole height.
 The receiver is clean in both DRC decks and matches spice/receiver.spice in
-LVS (121 devices, 12 ports) in its own configuration (CI_RUN_MACRO).
+LVS (121 devices, 12 ports) in its own configuration (CI run at commit ba4860d).
 
 In the receiver's extraction, no clock or logic input couples to ls_out or
 the baseline at all (clk, clk_seq, clk_gated, enable, clk_en, bias_en,
@@ -453,8 +469,11 @@ end on the tracker and the level shifter couple a little: bias_en_i 0.787 fF
 to ls_out, precharge_i 0.099 and 0.147 fF to ls_out and the baseline, and
 track_i 0.147 fF to the baseline. None of them moves while a command is
 received. ls_out carries 35.1 fF in all and the baseline 45.1 fF, most of it
-the tracker's own wiring (`make receiver-match`, CI_RUN_MACRO). The wiring
-between the blocks, the receiver's extraction less its four leaves', adds
+the tracker's own wiring (`make receiver-match` at commit 4db57b9, whose receiver is drawn as
+at ba4860d). The wiring
+between the blocks, each net's total as tools/net_caps.py counts it in the
+receiver's extraction less the same count over the four leaves' own
+extractions (`signoff extract` of each, same commit), adds
 17.0 fF to vbn, 13.5 fF to ls_out, 1.0 fF to the baseline and 4.5 fF to rx.
 That is less than the estimates that the block benches still carry (40, 20,
 15 and 10 fF), so those benches load the nets on the heavy side.
@@ -463,7 +482,8 @@ The four analog leaves are drawn by short gdstk scripts (layout/) on the
 kit's Magic device bodies, and the receiver and the top by one script each
 from the leaves' and the logic top's GDS, with no router. Each leaf is clean
 in Magic's and KLayout's DRC and matches its schematic in netgen LVS in its
-own configuration (CI_RUN_MACRO).
+own configuration (CI run at commit ba4860d, the leaves unchanged since
+commit 2b4b940).
 
 ![Drawn blocks](plots/layout.png)
 
