@@ -351,6 +351,13 @@ build/lef/kea_rail.lef), with the four leaves, the receiver and the logic top
 through the stock flow before it. `make macro-link` runs the link's whole
 PRBS7 pattern on the macro's whole extraction at tt, outside CI, and prints
 its half-symbol errors.
+It has no result yet. Its one run, at commit ba4860d (started 01:09 UTC on
+the machine's 8 cores, beside the CI run and with KLU), had not finished
+after 2 h 35 min of the 14.75 us stimulus when the session that started it
+ended, so it gave no figure; the target's time limit is 300 minutes. At the
+rate the wake bench shows alone, about 8 minutes a simulated microsecond
+after a 1 to 9 minute operating point, it needs about two hours on a quiet
+machine.
 
 `.ci/run` installs what the project uses, builds everything from source (the
 drawn blocks and the macro too), runs the tests and then `signoff run` whole
