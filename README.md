@@ -353,8 +353,8 @@ PRBS7 pattern on the macro's whole extraction at tt, outside CI, and prints
 its half-symbol errors.
 It has no result yet. Its one run, at commit ba4860d (started 01:09 UTC on
 the machine's 8 cores, beside the CI run and with KLU), had not finished
-after 2 h 35 min of the 14.75 us stimulus when the session that started it
-ended, so it gave no figure; the target's time limit is 300 minutes. At the
+the 14.75 us stimulus after 2 h 36 min and was stopped, so it gave no
+figure. The target's time limit is 300 minutes. At the
 rate the wake bench shows alone, about 8 minutes a simulated microsecond
 after a 1 to 9 minute operating point, it needs about two hours on a quiet
 machine.
