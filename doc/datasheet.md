@@ -3,8 +3,10 @@
 kea-rail is a SKY130 hard macro that receives 10 Mb/s Manchester-coded debug and
 test commands carried as steps on the microcontroller's core rail. It decodes
 them with no half-symbol error through a 0.22 V droop of the rail and 30 mV of
-digital ripple, and it draws under 200 nA between wake-ups. You supply a 5 uA
-reference current and a 20 MHz clock aligned to the half-symbols, raise enable
+digital ripple. Between wake-ups its analog pin, vdd, draws at most 174.5 nA
+at the corners below with the reference gated, and the logic top's leakage on
+vccd adds to it. At the kit's fs corner at 1.9 V and 85 C the analog pin draws
+more than 200 nA. You supply a 5 uA reference current and a 20 MHz clock aligned to the half-symbols, raise enable
 from the always-on timer, and read rx_data once ready is high.
 
 The rail is copied down by a PMOS diode load on a current sink (the level
@@ -82,9 +84,11 @@ The figures hold for a rail fed through a lumped network of 0.5 Ohm, 1 nH and
 2 nF of on-die decoupling, with 2 ns transmitter edges. That network rings with
 a Q of 1.4 and overshoots each step by 28% (42 mV, decaying in about 4 ns), so
 the instantaneous rail spans 1.35 V at ss_cold at the end of the droop to
-2.03 V at ff_hot. The peak lies above the 1.95 V at which the PDK
-characterises its 1.8 V devices for a few nanoseconds at each step, as it does
-for every device on the core rail.
+2.03 V at ff_hot. On a 1.9 V rail the data's high level, 1.975 V, lies above
+the 1.95 V at which the PDK characterises its 1.8 V devices for every high
+half-symbol, and for two in a row across a bit boundary, until the droop has
+taken the rail 25 mV down, and the overshoot reaches 2.03 V. This holds for
+every device on the core rail.
 
 ## Characteristics
 
