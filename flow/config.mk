@@ -7,7 +7,8 @@ export DESIGN_NAME = kea_logic
 
 export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/kea_logic.sv \
                             $(PROJECT_ROOT)/rtl/sequencer.sv \
-                            $(PROJECT_ROOT)/rtl/correlator.sv
+                            $(PROJECT_ROOT)/rtl/correlator.sv \
+                            $(PROJECT_ROOT)/rtl/clock_gate.sv
 export SDC_FILE           = $(PROJECT_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
@@ -39,8 +40,22 @@ export MAX_ROUTING_LAYER = met4
 # kit's a2111oi_0 once the layout is flattened, so the flow does not use it.
 export DONT_USE_CELLS += sky130_fd_sc_hd__a2111oi_0
 
+# The delay gates leak about 47 nA each in the kit's ss model at -40 C,
+# whatever their input, which would come on top of the logic's power-down
+# current; hold repair takes buffers instead.
+export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate4sd1_1 sky130_fd_sc_hd__dlygate4sd2_1 \
+                         sky130_fd_sc_hd__dlygate4sd3_1
+
 # Left to choose, the placer buffers the ports with a 1.5 ns delay cell.
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+
+# clock tree
+# At 20 MHz the clock needs no strong buffers, and every buffer on a gated
+# clock toggles with it, so the tree takes the kit's clkbuf_2 alone and one
+# sink cluster for each gated clock's group of at most 23 registers.
+export CTS_ARGS = -clk_nets clk -sink_clustering_enable -dont_use_dummy_load \
+                  -buf_list sky130_fd_sc_hd__clkbuf_2 -root_buf sky130_fd_sc_hd__clkbuf_2 \
+                  -sink_clustering_buffer sky130_fd_sc_hd__clkbuf_2
 
 # repair
 export HOLD_SLACK_MARGIN  = 0.1

@@ -19,7 +19,7 @@ SDC = FLOW / "constraint.sdc"
 
 PLATFORM = "sky130hd"
 DESIGN = "kea_logic"
-RTL_FILES = tuple(ROOT / "rtl" / f"{name}.sv" for name in ("kea_logic", "sequencer", "correlator"))
+RTL_FILES = tuple(ROOT / "rtl" / f"{name}.sv" for name in ("kea_logic", "sequencer", "correlator", "clock_gate"))
 CORNERS = ("slow", "fast")
 NUM_CORES = 3
 TOOLS = ("make", "yosys", "openroad", "klayout")

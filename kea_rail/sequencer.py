@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
-RTL_FILES = ("sequencer.sv", "correlator.sv", "kea_logic.sv")
+RTL_FILES = ("clock_gate.sv", "sequencer.sv", "correlator.sv", "kea_logic.sv")
 
 # bench top, source and the counts it reports, for each command bench
 BENCHES = {

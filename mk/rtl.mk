@@ -2,7 +2,7 @@
 
 IVERILOG ?= iverilog
 RTL_VVP  := $(BUILD)/rtl/kea_logic.vvp
-RTL_SOURCES := rtl/sequencer.sv rtl/correlator.sv rtl/kea_logic.sv
+RTL_SOURCES := rtl/clock_gate.sv rtl/sequencer.sv rtl/correlator.sv rtl/kea_logic.sv
 
 .PHONY: rtl
 all: rtl

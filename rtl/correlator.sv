@@ -35,6 +35,12 @@ module correlator #(
     logic                  symbol_valid;
     logic                  frame_done;
     logic                  accept;
+    logic                  recent_clk;
+    logic                  decode_busy;
+    logic                  decode_clk;
+    logic                  frame_busy;
+    logic                  frame_clk;
+    logic                  command_clk;
 
     // CRC-8, x^8 + x^2 + x + 1, zero start, most significant bit first
     function automatic logic [7:0] crc8(input logic [15:0] data);
@@ -84,31 +90,51 @@ module correlator #(
                     && frame_next[23:16] == addr
                     && frame_next[7:0] == crc8(frame_next[23:8]);
 
-    always_ff @(posedge clk or negedge reset_n) begin
+    // Clock each register group only in the cycles where it can change: the
+    // search from the first sample on, the symbol decoder from the sync word
+    // to the frame's end, the frame at the second half of each symbol, and the
+    // command and wake_cpu at an accepted frame.
+    always_comb decode_busy = sample && (sync_found || decoding);
+    always_comb frame_busy = sample && !sync_found && decoding && second_half;
+
+    clock_gate recent_gate (.clk(clk), .en(sample), .gclk(recent_clk));
+    clock_gate decode_gate (.clk(clk), .en(decode_busy), .gclk(decode_clk));
+    clock_gate frame_gate (.clk(clk), .en(frame_busy), .gclk(frame_clk));
+    clock_gate command_gate (.clk(clk), .en(accept), .gclk(command_clk));
+
+    always_ff @(posedge recent_clk or negedge reset_n) begin
+        if (!reset_n)
+            recent <= '0;
+        else
+            recent <= recent_next;
+    end
+
+    always_ff @(posedge decode_clk or negedge reset_n) begin
         if (!reset_n) begin
-            recent      <= '0;
             decoding    <= 1'b0;
             second_half <= 1'b0;
             first_half  <= 1'b0;
             bit_count   <= '0;
-            frame       <= '0;
-        end else if (sample) begin
-            recent <= recent_next;
-            if (sync_found) begin
-                decoding    <= 1'b1;
-                second_half <= 1'b0;
-                bit_count   <= '0;
-            end else if (decoding && !second_half) begin
-                first_half  <= rx_data;
-                second_half <= 1'b1;
-            end else if (decoding) begin
-                second_half <= 1'b0;
-                frame       <= frame_next[FRAME_BITS-2:0];
-                bit_count   <= bit_count + 1'b1;
-                if (!symbol_valid || frame_done)
-                    decoding <= 1'b0;
-            end
+        end else if (sync_found) begin
+            decoding    <= 1'b1;
+            second_half <= 1'b0;
+            bit_count   <= '0;
+        end else if (!second_half) begin
+            first_half  <= rx_data;
+            second_half <= 1'b1;
+        end else begin
+            second_half <= 1'b0;
+            bit_count   <= bit_count + 1'b1;
+            if (!symbol_valid || frame_done)
+                decoding <= 1'b0;
         end
+    end
+
+    always_ff @(posedge frame_clk or negedge reset_n) begin
+        if (!reset_n)
+            frame <= '0;
+        else
+            frame <= frame_next[FRAME_BITS-2:0];
     end
 
     // one pulse for each accepted frame
@@ -120,17 +146,17 @@ module correlator #(
     end
 
     // hold the last command
-    always_ff @(posedge clk or negedge command_reset_n) begin
+    always_ff @(posedge command_clk or negedge command_reset_n) begin
         if (!command_reset_n)
             cmd <= '0;
-        else if (accept)
+        else
             cmd <= frame_next[15:8];
     end
 
-    always_ff @(posedge clk or negedge wake_reset_n) begin
+    always_ff @(posedge command_clk or negedge wake_reset_n) begin
         if (!wake_reset_n)
             wake_cpu <= 1'b0;
-        else if (accept)
+        else
             wake_cpu <= 1'b1;
     end
 

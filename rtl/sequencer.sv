@@ -38,6 +38,10 @@ module sequencer #(
     logic [WINDOW_BITS-1:0] window;
     logic             heard;
     logic             idle_next;
+    logic             phase_busy;
+    logic             phase_clk;
+    logic             window_busy;
+    logic             window_clk;
 
     // Enable low clears every register at once, without waiting for a clock
     // edge, so that a low pulse shorter than one period still restarts the
@@ -51,42 +55,12 @@ module sequencer #(
     // An empty listen window turns it off again until enable next falls.
     always_comb bias_en = reset_n & ~idle;
 
-    // synchronise enable
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) begin
-            enable_meta <= 1'b0;
-            enable_sync <= 1'b0;
-        end else begin
-            enable_meta <= 1'b1;
-            enable_sync <= enable_meta;
-        end
-    end
-
     // count cycles from the synchronised enable, saturating at the end of the sequence
     always_comb begin
         if (enable_sync && count != WIDTH'(LAST))
             count_next = count + 1'b1;
         else
             count_next = count;
-    end
-
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n)
-            count <= '0;
-        else
-            count <= count_next;
-    end
-
-    // synchronise listen
-    // It is read only when the window closes, long after enable rose.
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) begin
-            listen_meta <= 1'b0;
-            listen_sync <= 1'b0;
-        end else begin
-            listen_meta <= listen;
-            listen_sync <= listen_meta;
-        end
     end
 
     // count the listen window in edges with ready high
@@ -96,13 +70,55 @@ module sequencer #(
     always_comb
         idle_next = idle | (listen_sync & ~heard & ~sync_found & window == WINDOW_BITS'(N_LISTEN));
 
-    always_ff @(posedge clk or negedge reset_n) begin
+    // Clock each register group only in the cycles where it can change, so
+    // that a finished count draws no clock power. The synchroniser, the count
+    // and the phases change until the count is done, and once more when the
+    // listen window idles the chain. The window's registers change only while
+    // the window is still open: idle can rise only at the close, and listen
+    // and heard are read only there.
+    always_comb phase_busy = !(enable_sync && count == WIDTH'(LAST)) || (idle_next && !idle);
+    always_comb window_busy = window != WINDOW_BITS'(N_LISTEN + 1);
+
+    clock_gate phase_gate (.clk(clk), .en(phase_busy), .gclk(phase_clk));
+    clock_gate window_gate (.clk(clk), .en(window_busy), .gclk(window_clk));
+
+    // synchronise enable
+    always_ff @(posedge phase_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            enable_meta <= 1'b0;
+            enable_sync <= 1'b0;
+        end else begin
+            enable_meta <= 1'b1;
+            enable_sync <= enable_meta;
+        end
+    end
+
+    always_ff @(posedge phase_clk or negedge reset_n) begin
+        if (!reset_n)
+            count <= '0;
+        else
+            count <= count_next;
+    end
+
+    // synchronise listen
+    // It is read only when the window closes, long after enable rose.
+    always_ff @(posedge window_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            listen_meta <= 1'b0;
+            listen_sync <= 1'b0;
+        end else begin
+            listen_meta <= listen;
+            listen_sync <= listen_meta;
+        end
+    end
+
+    always_ff @(posedge window_clk or negedge reset_n) begin
         if (!reset_n) begin
             window <= '0;
             heard  <= 1'b0;
             idle   <= 1'b0;
         end else begin
-            if (ready && window != WINDOW_BITS'(N_LISTEN + 1))
+            if (ready)
                 window <= window + 1'b1;
             if (ready && sync_found)
                 heard <= 1'b1;
@@ -114,7 +130,7 @@ module sequencer #(
     // Precharge is high in power-down and when idle as well, so the tracker's
     // switch holds the baseline on the clamped ls_out, and it stays high until
     // tracking starts.
-    always_ff @(posedge clk or negedge reset_n) begin
+    always_ff @(posedge phase_clk or negedge reset_n) begin
         if (!reset_n) begin
             precharge <= 1'b1;
             track     <= 1'b0;

@@ -1,7 +1,7 @@
 * power-down current
 .include $ROOT/tb/supply.inc
 .include $ROOT/spice/receiver.spice
-.include $ROOT/build/synth/kea_logic_cells.spice
+.include $ROOT/build/macro/kea_logic.spice
 
 * rail, with the logic supply and the logic top measured apart
 vrail src vss {vdd}
@@ -22,13 +22,13 @@ vlow low vss 0
 * keep whatever state the operating point gave them.
 vrst rst_n vss pwl(0 0 100n 0 101n {vdd})
 
-* Synthesised logic top as kit cells, clocked by the macro's gated clock, which
-* stays low with enable. The address straps take the macro's A6, lowest bit
-* first, the highs from the cells' own supply.
+* The routed logic top as kit cells, as the macro holds it, clocked by the
+* macro's gated clock, which stays low with enable. The address straps take
+* the macro's A6, highest bit first, the highs from the cells' own supply.
 xlogic clk_seq rst_n low low low rx_data
-+ vss vccd_seq vccd_seq vss vss vccd_seq vss vccd_seq
++ vccd_seq vss vccd_seq vss vss vccd_seq vccd_seq vss
 + bias_en precharge track clk_en ready idle wake_cpu cmd_valid
-+ cmd_0 cmd_1 cmd_2 cmd_3 cmd_4 cmd_5 cmd_6 cmd_7 vccd_seq vss kea_logic_cells
++ cmd_7 cmd_6 cmd_5 cmd_4 cmd_3 cmd_2 cmd_1 cmd_0 vccd_seq vss kea_logic
 
 xdut vdd vccd vss iref clk low bias_en precharge track clk_en rx_data clk_seq receiver
 
