@@ -53,7 +53,8 @@ export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 # At 20 MHz the clock needs no strong buffers, and every buffer on a gated
 # clock toggles with it, so the tree takes the kit's clkbuf_2 alone and one
 # sink cluster for each gated clock's group of at most 23 registers.
-export CTS_ARGS = -clk_nets clk -sink_clustering_enable -dont_use_dummy_load \
+export CTS_ARGS = -clk_nets clk -no_insertion_delay -sink_clustering_enable -dont_use_dummy_load \
+                  -sink_clustering_size 30 -sink_clustering_max_diameter 100 \
                   -buf_list sky130_fd_sc_hd__clkbuf_2 -root_buf sky130_fd_sc_hd__clkbuf_2 \
                   -sink_clustering_buffer sky130_fd_sc_hd__clkbuf_2
 

@@ -72,11 +72,12 @@ module sequencer #(
 
     // Clock each register group only in the cycles where it can change, so
     // that a finished count draws no clock power. The synchroniser, the count
-    // and the phases change until the count is done, and once more when the
-    // listen window idles the chain. The window's registers change only while
-    // the window is still open: idle can rise only at the close, and listen
-    // and heard are read only there.
-    always_comb phase_busy = !(enable_sync && count == WIDTH'(LAST)) || (idle_next && !idle);
+    // and the phases change until the count is done, heard at the first sync
+    // word with ready high, and idle and the phases when the listen window
+    // idles the chain. The window and the listen synchroniser change only
+    // while the window is still open, because listen is read only at its close.
+    always_comb phase_busy = !(enable_sync && count == WIDTH'(LAST)) || (idle_next && !idle)
+                             || (ready && sync_found && !heard);
     always_comb window_busy = window != WINDOW_BITS'(N_LISTEN + 1);
 
     clock_gate phase_gate (.clk(clk), .en(phase_busy), .gclk(phase_clk));
@@ -113,13 +114,17 @@ module sequencer #(
     end
 
     always_ff @(posedge window_clk or negedge reset_n) begin
-        if (!reset_n) begin
+        if (!reset_n)
             window <= '0;
-            heard  <= 1'b0;
-            idle   <= 1'b0;
+        else if (ready)
+            window <= window + 1'b1;
+    end
+
+    always_ff @(posedge phase_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            heard <= 1'b0;
+            idle  <= 1'b0;
         end else begin
-            if (ready)
-                window <= window + 1'b1;
             if (ready && sync_found)
                 heard <= 1'b1;
             idle <= idle_next;
