@@ -50,9 +50,12 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate4sd1_1 sky130_fd_sc_hd__dlygate
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 
 # clock tree
-# At 20 MHz the clock needs no strong buffers, and every buffer on a gated
-# clock toggles with it, so the tree takes the kit's clkbuf_2 alone and one
-# sink cluster for each gated clock's group of at most 23 registers.
+# Every buffer on clk toggles on every cycle while the macro is awake, and at
+# 20 MHz the clock needs no strong ones. The tree is built on clk alone, from
+# the kit's clkbuf_2, in one cluster, with no dummy load and no chain that
+# balances the three flip-flops on clk against the clock gates' delay; each
+# clock gate drives its group of at most 23 registers itself, and hold repair
+# covers the skew between them.
 export CTS_ARGS = -clk_nets clk -no_insertion_delay -sink_clustering_enable -dont_use_dummy_load \
                   -sink_clustering_size 30 -sink_clustering_max_diameter 100 \
                   -buf_list sky130_fd_sc_hd__clkbuf_2 -root_buf sky130_fd_sc_hd__clkbuf_2 \
