@@ -106,11 +106,11 @@ Plan review
    * - R13
      - The sequencer leakage figure measured the clock gate.
      - moderate
-     - Measure the synthesised sequencer as kit cells with the clock stopped.
-     - Row sequencer_leakage. The powerdown bench runs the synthesised
-       sequencer (35 kit cells from ``make synth``) on its own meter, clocked
-       by the macro's gated clock, which stays low with enable, and prints
-       logic_na apart from the clock gate's vccd_clock_na.
+     - Measure the logic as kit cells with the clock stopped.
+     - Row sequencer_leakage. The powerdown bench runs the routed logic
+       top's kit cells on its own meter, clocked by the macro's gated clock,
+       which stays low with enable, and prints logic_na apart from the clock
+       gate's vccd_clock_na.
    * - R14
      - A nominal time constant of 0.72 us sat too close to 1 us at the high
        passive corner.
@@ -624,3 +624,8 @@ found.
        the same time points (the note on the whole extraction's run time).
      - The bench times in the README (3868 to 4202 s a corner in the CI
        run at commit ba4860d, beside the other configurations).
+   * - M6
+     - The logic top clocked all 79 flip-flops every cycle: 129.1 uA at tt.
+     - serious
+     - Clock gates on each register group, a lighter clock tree.
+     - Row macro_active_ua (at most 90 uA at tt), 83.22 uA.

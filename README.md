@@ -118,12 +118,12 @@ extracted by Magic`).
 | Enable to first valid bit, droop from enable | ≤ 2 us | 0.922 us | every corner | receiver extracted |
 | Enable to first valid bit, rail already at 1.48 V | ≤ 2 us | 0.922 us | ss_cold | receiver extracted |
 | The same two, the wake-up sequence's own target | ≤ 1 us | 0.922 us | every corner | receiver extracted |
-| Active supply current, analog pin | ≤ 90 uA | 46.5 uA | tt | receiver extracted |
+| Active supply current, whole macro, vdd and vccd pins, logic top on transistors | ≤ 90 uA | 83.22 uA | tt | whole extraction |
 | Analog power-down current, reference gated | ≤ 200 nA | 174.5 nA | ff_hot | receiver extracted |
 | Analog current 1 to 2 us after entering power-down | ≤ 200 nA | 175.8 nA | ff_hot | receiver extracted |
 | Analog power-down current, stretch goal | ≤ 30 nA (tt) | 1.11 nA | tt | receiver extracted |
 | Logic supply current in power-down, clock running | ≤ 200 nA | 10.17 nA | ss_cold | receiver extracted |
-| Logic top leakage, clock stopped, reported | none | 4.52 nA (tt), 35.34 nA (ff_hot) | | synthesised kit cells |
+| Logic top leakage, clock stopped, reported | none | 4.50 nA (tt), 39.90 nA (ff_hot) | | routed kit cells |
 | Threshold offset, three sigma of 30 samples | ≤ 20 mV | 7.47 mV | tt | bias mirror, level shifter and core extracted (the bench has no tracker) |
 | Model against transistors, smallest decodable step, half-symbols 40 to 261 (2.0 to 13.1 us, the whole droop ramp and 1.1 us of its bottom) | ≤ 15% (tt) | 3.78% | tt | model and receiver extracted |
 | Smallest decodable step, stretch goal, same window | ≤ 75 mV (tt) | 56.25 mV | tt | receiver extracted |
@@ -145,8 +145,8 @@ extracted by Magic`).
 | Logic top outputs unknown after reset | 0 | 0 | | RTL in Icarus |
 | Correlator testbench, frames missed | 0 | 0 of 539 | | RTL in Icarus |
 | Correlator testbench, false accepts and wake-ups | 0 | 0 | | RTL in Icarus |
-| Logic top worst slack, slow corner, 5% derate | ≥ 0 ns | 1.023 ns (hold) | | stock flow, routed, 100 by 100 um |
-| Logic top worst slack, fast corner, 5% derate | ≥ 0 ns | 0.165 ns (hold) | | stock flow, routed, 100 by 100 um |
+| Logic top worst slack, slow corner, 5% derate | ≥ 0 ns | 0.917 ns (hold) | | stock flow, routed, 100 by 100 um |
+| Logic top worst slack, fast corner, 5% derate | ≥ 0 ns | 0.157 ns (hold) | | stock flow, routed, 100 by 100 um |
 | Logic top routing violations | 0 | 0 | | stock flow, routed |
 
 The 1 us wake-up rows, the power-down entry row and the rows of the
@@ -194,14 +194,21 @@ shifter's holds a load finger left out (LVS), the bias mirror's the clamp's
 gate tied to bias_en (LVS), and the tracker's a segment drawn a tenth of its
 length (row tau_us).
 
-The active current is that of the analog pin (vdd) alone. Beside it, at tt,
-the logic pin (vccd) draws 1.60 uA and the bench's 5 uA reference 10.4 uA from
-the rail, both printed by the link bench. The logic figures of the macro
-benches leave out the logic top, which runs in d_cosim and draws no current in
-ngspice. Its leakage comes from the power-down bench, which runs the logic top
-synthesised to kit cells (`make synth`, 275 cells) on a meter of its own with
-its clock stopped, after a reset pulse so that the held command starts at
-zero.
+The active current is that of the vdd and vccd pins together, on the whole
+extraction with the logic top as its routed kit cells, averaged over whole
+clock periods from the first half-symbol that ready vouches for to the end of
+the wake bench: 83.22 uA at tt, of which 47.54 uA on vdd and 35.68 uA on
+vccd (`signoff sim signoff/macro.toml macro_wake --corner tt` at commit
+389758f). The specification binds it at tt; the same bench gives 75.81 uA at
+ss_cold and 92.98 uA at ff_hot. The logic top holds each register group's clock still in the
+cycles where the group cannot change (the note on the logic top's active
+current). The bench's 5 uA reference draws another 10.4 uA from the rail,
+printed by the link bench. The benches of signoff/kea_rail.toml run the logic
+top in d_cosim, which draws no current in ngspice, so their vccd figures count
+the receiver's kit cells alone. The logic top's leakage comes from the
+power-down bench, which runs the routed logic top's kit cells (258 cells) on
+a meter of their own with the clock stopped and rx_data low, after a reset
+pulse so that the held command starts at zero.
 
 The model bench bisects the smallest rail step that the macro decodes with no
 error, on half-symbols 40 to 261 of the PRBS7 stream (2.0 to 13.1 us: the whole
@@ -223,10 +230,11 @@ sends a frame to another address and one to the macro's own through the droop
 and the ripple, on the extracted receiver with the logic top in d_cosim,
 and the macro accepts exactly the second at every corner. With listen high
 and a still rail the logic goes idle 7.177 us after enable at tt (listen
-bench), which makes an empty wake-up cost 653 pJ from the vdd and vccd pins
-and, at one a millisecond, 371 nA on average with the power-down currents
-added (CI run at commit 2b4b940, before the receiver was drawn; the logic
-top's own switching is not simulated). The
+bench). On the whole extraction, with the logic top on transistors, an empty
+wake-up costs LISTEN_PJ pJ from the vdd and vccd pins (`signoff sim
+signoff/macro.toml macro_listen --corner tt` at commit LISTEN_COMMIT), and at one
+a millisecond the macro draws LISTEN_AVG nA on average with the power-down
+currents added. The
 model's frame error rate, from its half-symbol error rates over the frame's
 64 half-symbols, falls below 1e-12 from a step of 85.5 to 91.5 mV with a
 three-sigma offset (`make curves` at commit 89bced0).
@@ -297,7 +305,7 @@ it is well past the specification's aim of 30 minutes. The macro's
 configuration (signoff/macro.toml) starts first and runs its three corners
 of macro_errors on three cores beside the other configurations, and those
 three runs set the wall time: 3868 s at tt, 4081 s at ss_cold and 4202 s at
-ff_hot on the whole extraction (4789 devices, each run near 3 GB of memory).
+ff_hot on the whole extraction (4789 devices at that commit, each run near 3 GB of memory).
 Up to nine runs went at once, so every bench took longer than it would alone,
 about three times as long as at commit 2b4b940. The wall times of the other
 benches, read from the times of their files, were:
@@ -324,7 +332,7 @@ benches, read from the times of their files, were:
 
 Beside the macro's runs, the model bench and the three power-down runs are
 the longest runs of `signoff run signoff/kea_rail.toml`. The power-down
-bench runs the 275 kit cells of the synthesised logic top at transistor
+bench runs the 258 routed kit cells of the logic top at transistor
 level. The planted faults rerun their rows or their
 block's LVS: the restorer, sequencer and correlator faults rerun the restorer,
 sequencer and correlator benches, the tracker fault the tracker bench and the short-load fault the
@@ -382,12 +390,12 @@ is on the pending list.
 |---|---|
 | spice/ | one block a file, the layout core of extractor and restorer (core.spice), the receiver (receiver.spice) and the macro's top over the receiver and the routed logic top (kea_rail.spice) |
 | layout/ | one gdstk script and one device-body list a drawn leaf, the receiver's and the top's scripts (receiver.py, kea_rail.py), the macro's LEF writer (macro_lef.py), the shared helpers (common.py, body.tcl) and the plot script |
-| rtl/ | the logic top, the wake-up sequencer and the correlator |
+| rtl/ | the logic top, the wake-up sequencer, the correlator and the clock gate |
 | verilog/ | the macro's Verilog view for a chip's netlist |
 | flow/ | the logic top's configuration and script for the stock OpenROAD flow, with its pin, supply-strap and abstract steps for the macro |
 | tb/ | ngspice testbenches, the model bench's decks (tb/model) and the logic's SystemVerilog testbenches |
 | kea_rail/ | the command frame, the stimulus writer for the PRBS7 and frames benches, the error and frame counters, the error model and its bench, and the sequencer bench's runner |
-| tools/ | the sizing table generator (`make tables`), the kit-cell netlist writers (for the synthesised and the routed logic top), the matched-net capacitance reader (`make core-match`, `make receiver-match`), the pin table writer and the plot scripts |
+| tools/ | the sizing table generator (`make tables`), the kit-cell netlist writer for the routed logic top, the matched-net capacitance reader (`make core-match`, `make receiver-match`), the pin table writer and the plot scripts |
 | doc/ | datasheet, design review, crossing runs, sizing tables, error-rate table and design notes |
 | crossings/ | the configuration of the crossing runs, outside CI |
 | signoff/ | sign-off configuration, the locked limits and the pending list |

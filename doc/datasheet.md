@@ -29,7 +29,7 @@ extraction, the nets between the blocks included; "extracted, schematic
 core" that it runs the extracted bias mirror, level shifter and tracker with
 its own extractor and restorer schematics and estimated loads on the nets
 between blocks. The kit cells that a bench adds of its own (the clock's
-buffer, the synthesised logic top of the power-down bench) are their SPICE
+buffer, the routed logic top of the power-down bench) are their SPICE
 netlists. Unless a row says otherwise, bench figures come from `signoff run
 signoff/kea_rail.toml` in the CI run at commit ba4860d, the block rows of the level
 shifter, the core and the bias mirror from the CI run at commit 2b4b940
@@ -103,12 +103,13 @@ every device on the core rail.
 | The same from the model | 65.87 | 58.38 | 52.03 | mV | model, model bench |
 | Model against transistors | 4.09 | 3.78 | 3.25 | % | model bench |
 | Threshold offset at the rail, three sigma of 30 samples | | 7.47 | | mV | bias mirror, level shifter and core extracted, offset |
+| Active current, vdd and vccd pins, after ready in the wake bench | 75.81 | 83.22 | 92.98 | uA | whole extraction, macro_wake |
 | Active current, vdd pin, averaged over the PRBS | 41.8 | 46.5 | 50.5 | uA | extracted, link |
-| Active current, vccd pin | 1.45 | 1.60 | 1.80 | uA | extracted, link |
+| Active current, vccd pin, logic top on transistors, after ready in the wake bench | 32.61 | 35.68 | 41.40 | uA | whole extraction, macro_wake |
 | Power-down current, vdd pin, reference gated | 0.07 | 1.11 | 174.5 | nA | extracted, powerdown |
 | vdd pin from 1 to 2 us after entering power-down | 0.98 | 2.33 | 175.8 | nA | extracted, powerdown_entry |
 | Power-down current, vccd pin, clock running | 10.17 | 5.39 | 0.15 | nA | extracted, powerdown |
-| Logic top leakage, clock stopped | 3.98 | 4.52 | 35.34 | nA | synthesised cells, powerdown |
+| Logic top leakage, clock stopped, rx_data low, after a reset | 3.62 | 4.50 | 39.90 | nA | routed kit cells, powerdown |
 | Baseline tracker time constant | 0.855 | 0.717 | 0.583 | us | extracted, tracker |
 | Clock disturbance of ls_out less baseline, peak to peak | 0.101 | 0.123 | 0.180 | mV | extracted, disturb |
 | Input-referred noise at the extractor input, rms | 197 | 240 | 273 | uV | extracted, model bench (.noise; ss_cold and ff_hot before the receiver was drawn) |
@@ -145,11 +146,19 @@ few nanoseconds at each step, and the extractor's tail to 0.14 V with it
 (figures of the design review, read from the link's inner waveforms, not a
 row); the link bench runs through it at every corner.
 
-The active current is that of the vdd pin. The bench's own 5 uA reference,
-a pfet mirror from the rail, draws another 10.0 to 10.6 uA, which belongs to
-your reference and not to the macro. The logic top's leakage comes from its
-275 synthesised kit cells at transistor level on a meter of their own, after a
-reset pulse, so that the held command starts at zero.
+The first active current row is the whole macro's, the vdd and vccd pins
+together, on the whole extraction with the logic top as its routed kit cells
+on vccd, averaged over whole clock periods from the first half-symbol that
+ready vouches for to the end of the wake bench (`signoff sim
+signoff/macro.toml macro_wake` at each corner at commit 389758f). The
+specification binds it at tt alone; at ff_hot, at 1.9 V and 85 C, the macro
+draws 92.98 uA, over the 90 uA that binds at tt. The link
+bench's row is the vdd pin alone over the whole PRBS, with the logic top in
+d_cosim. The bench's own 5 uA reference, a pfet mirror from the rail, draws
+another 10.0 to 10.6 uA, which belongs to your reference and not to the
+macro. The logic top's leakage comes from its 258 routed kit cells at
+transistor level on a meter of their own, with the clock stopped and rx_data
+low, after a reset pulse, so that the held command starts at zero.
 
 The noise is an estimate. ngspice has no periodic noise analysis, so the figure
 is the .noise output of the restorer's load nodes with the clock held high,
@@ -267,24 +276,24 @@ sync word.
 | Frames to this address missed, through the droop and the ripple | 0 | 0 | 0 | | extracted, frames |
 | Frames accepted or wake-ups raised that no frame to this address asked for | 0 | 0 | 0 | | extracted, frames |
 | Enable to idle, still rail, listen high | | 7.177 | | us | extracted, listen |
-| Charge from the vdd pin, enable to 1 us after idle | | 351.8 | | pC | extracted, listen |
-| Energy of one empty wake-up, vdd and vccd pins | | 653 | | pJ | extracted, listen |
-| Average supply current, one empty wake-up every millisecond | | 371 | | nA | extracted, listen and powerdown |
+| Charge from the vdd and vccd pins, one empty wake-up | | LISTEN_PC | | pC | whole extraction, macro_listen |
+| Energy of one empty wake-up, vdd and vccd pins | | LISTEN_PJ | | pJ | whole extraction, macro_listen |
+| Average supply current, one empty wake-up every millisecond | | LISTEN_AVG | | nA | whole extraction, macro_listen and powerdown |
 
 The frames bench sends a preamble, a frame to address 26, a second preamble
 and a frame to address A6, this macro's, with command 4B, as 150 mV steps
 through the supply network, with the 30 mV ripple and the 0.22 V droop ramp
 ending with the second frame's check. The other address differs from this
-macro's in its top bit alone. The energy of an empty wake-up counts the vdd
-pin from enable to 1 us after idle and the vccd pin (clock gate and buffers)
-from enable to idle. The logic top runs in d_cosim and draws nothing there, so
-the synthesised logic's own switching is not in the figure. The average
-current adds one wake-up's charge a millisecond to the power-down currents of
-the vdd and vccd pins and the logic's leakage at tt (1.11, 2.63 and 4.26 nA,
-powerdown bench). The frames and listen figures come from the CI run at
-commit 2b4b940, before the receiver was drawn. The CI run at commit ba4860d,
-on the drawn receiver, gives the same idle time and no missed or false
-frame.
+macro's in its top bit alone. The charge and energy of an empty wake-up come
+from the listen bench's still rail and enable run on the whole extraction,
+with the logic top as its routed kit cells (LISTEN_RUN). They count the vdd
+pin from enable to 1 us after idle and the vccd pin, the logic top's own
+switching included, from enable to idle. The average current adds one
+wake-up's charge a millisecond to the power-down currents of the vdd and vccd
+pins and the logic top's leakage at tt (LISTEN_PD nA, powerdown bench). The frames
+figures come from the CI run at commit 2b4b940, before the receiver was drawn,
+and the idle time from the listen bench in the CI run at commit ba4860d, on
+the drawn receiver, which also gives no missed or false frame.
 
 The logic's self-checking testbench sends clean frames at both symbol phases,
 a frame to every other address, every single and every pair of corrupted
@@ -292,9 +301,10 @@ half-symbols from the sync to the end of the check, and 1,000,000 half-symbols
 of random data, and it misses no frame and accepts none that it should not
 (539 frames to accept, 1,257,003 checks, correlator bench). The logic top
 goes through the stock flow as a 100 by 100 um block for the macro, with
-1.023 ns of slack at the slow corner and 0.165 ns at the fast one, both
-hold, and no routing violation (flow bench, `signoff run
-signoff/kea_rail.toml` in the CI run at commit ba4860d).
+0.917 ns of slack at the slow corner and 0.157 ns at the fast one, both
+hold, and no routing violation (`make logic-macro` at commit 389758f).
+Each of its register groups takes its clock through one of the kit's clock
+gates, which passes no edge in a cycle where the group cannot change.
 
 The model gives the frame error rate as the chance that any of the 64
 half-symbols from the sync to the check is wrong, each with its own margin on
@@ -386,9 +396,10 @@ west side and the logic top, routed by the stock flow, on the east, with a
 channel of metal2 columns between them that joins their nets and carries the
 signal pins to the north edge. Two metal3 bars along the south edge join the
 vss and vccd straps of both cells. The macro is clean in Magic's and
-KLayout's DRC, matches spice/kea_rail.spice in netgen LVS (4789 devices, 30
+KLayout's DRC, matches spice/kea_rail.spice in netgen LVS (4027 devices, 30
 pins), and its LEF passes the sign-off's check against the layout
-(CI run at commit ba4860d). `make macro` writes build/gds/kea_rail.gds and
+(`signoff run signoff/macro.toml --only lock,drc,lvs,pex,lef` on the tree
+of commit 389758f). `make macro` writes build/gds/kea_rail.gds and
 build/lef/kea_rail.lef, and verilog/kea_rail.v is its view for a chip's
 netlist.
 

@@ -44,8 +44,12 @@ The supply nets are vccd and vss. Metal1 rails follow the cell rows and join ver
 | vss | 18.29 to 19.89, 45.43 to 47.03, 72.57 to 74.17 |
 | vccd | 31.86 to 33.46, 59.00 to 60.60, 86.14 to 87.74 |
 
-Signal routing is limited to metal1 to metal4 as well. The flow does not use the kit cell sky130_fd_sc_hd__a2111oi_0, which Magic's DRC refuses once the layout is flattened.
+Signal routing is limited to metal1 to metal4 as well. The flow does not use the kit cell sky130_fd_sc_hd__a2111oi_0, which Magic's DRC refuses once the layout is flattened, nor the delay gates dlygate4sd1_1 to dlygate4sd3_1, which leak about 47 nA each in the kit's ss model at -40 C.
+
+## Clock
+
+Each register group takes its clock through one of the kit's clock gates (dlclkp_1, instantiated by rtl/clock_gate.sv under the SYNTHESIS define that the flow gives), which drives its group without a buffer. The clock tree is built on clk alone, from clkbuf_2 in one cluster, with no dummy load and no insertion delay, so it holds 3 buffers (flow/config.mk, CTS_ARGS).
 
 ## Checks
 
-With a configuration of kind analog on the block alone (layout, schematic and LEF as above, the macro's corners), signoff's DRC found no violation, its LVS matched 4668 devices and 32 ports, and its LEF check found every pin on its own net's metal. The flow met its rows with 1.023 ns of worst slack at the slow corner, 0.165 ns at the fast corner (both hold) and no routing violation.
+With a configuration of kind analog on the block alone (layout, schematic and LEF as above, the macro's corners), signoff's DRC found no violation, its LVS matched 4668 devices and 32 ports, and its LEF check found every pin on its own net's metal; that run was of the block before its clock gates, and was not repeated. With the clock gates the flow gives 0.917 ns of worst slack at the slow corner, 0.157 ns at the fast corner (both hold) and no routing violation (`make logic-macro` at commit 389758f), and the macro that holds the block is clean in DRC and LVS (the datasheet's layout section).
