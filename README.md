@@ -231,9 +231,9 @@ and the ripple, on the extracted receiver with the logic top in d_cosim,
 and the macro accepts exactly the second at every corner. With listen high
 and a still rail the logic goes idle 7.177 us after enable at tt (listen
 bench). On the whole extraction, with the logic top on transistors, an empty
-wake-up costs LISTEN_PJ pJ from the vdd and vccd pins (`signoff sim
-signoff/macro.toml macro_listen --corner tt` at commit LISTEN_COMMIT), and at one
-a millisecond the macro draws LISTEN_AVG nA on average with the power-down
+wake-up costs 982 pJ from the vdd and vccd pins (`signoff sim
+signoff/macro.toml macro_listen --corner tt` at commit 389758f), and at one
+a millisecond the macro draws 556 nA on average with the power-down
 currents added. The
 model's frame error rate, from its half-symbol error rates over the frame's
 64 half-symbols, falls below 1e-12 from a step of 85.5 to 91.5 mV with a

@@ -276,9 +276,9 @@ sync word.
 | Frames to this address missed, through the droop and the ripple | 0 | 0 | 0 | | extracted, frames |
 | Frames accepted or wake-ups raised that no frame to this address asked for | 0 | 0 | 0 | | extracted, frames |
 | Enable to idle, still rail, listen high | | 7.177 | | us | extracted, listen |
-| Charge from the vdd and vccd pins, one empty wake-up | | LISTEN_PC | | pC | whole extraction, macro_listen |
-| Energy of one empty wake-up, vdd and vccd pins | | LISTEN_PJ | | pJ | whole extraction, macro_listen |
-| Average supply current, one empty wake-up every millisecond | | LISTEN_AVG | | nA | whole extraction, macro_listen and powerdown |
+| Charge from the vdd and vccd pins, one empty wake-up | | 545.4 | | pC | whole extraction, macro_listen |
+| Energy of one empty wake-up, vdd and vccd pins | | 982 | | pJ | whole extraction, macro_listen |
+| Average supply current, one empty wake-up every millisecond | | 556 | | nA | whole extraction, macro_listen and powerdown |
 
 The frames bench sends a preamble, a frame to address 26, a second preamble
 and a frame to address A6, this macro's, with command 4B, as 150 mV steps
@@ -286,11 +286,14 @@ through the supply network, with the 30 mV ripple and the 0.22 V droop ramp
 ending with the second frame's check. The other address differs from this
 macro's in its top bit alone. The charge and energy of an empty wake-up come
 from the listen bench's still rail and enable run on the whole extraction,
-with the logic top as its routed kit cells (LISTEN_RUN). They count the vdd
+with the logic top as its routed kit cells (`signoff sim signoff/macro.toml
+macro_listen --corner tt` at commit 389758f). They count the vdd
 pin from enable to 1 us after idle and the vccd pin, the logic top's own
-switching included, from enable to idle. The average current adds one
+switching included, from enable to idle. That run also goes idle 7.177 us
+after enable, and its vccd pin draws 28.18 uA on average from ready to idle,
+almost all of it the logic top's clock. The average current adds one
 wake-up's charge a millisecond to the power-down currents of the vdd and vccd
-pins and the logic top's leakage at tt (LISTEN_PD nA, powerdown bench). The frames
+pins and the logic top's leakage at tt (1.11, 5.43 and 4.50 nA, powerdown bench at commit 389758f). The frames
 figures come from the CI run at commit 2b4b940, before the receiver was drawn,
 and the idle time from the listen bench in the CI run at commit ba4860d, on
 the drawn receiver, which also gives no missed or false frame.
