@@ -628,4 +628,4 @@ found.
      - The logic top clocked all 79 flip-flops every cycle: 129.1 uA at tt.
      - serious
      - Clock gates on each register group, a lighter clock tree.
-     - Row macro_active_ua (at most 90 uA at tt), 83.22 uA.
+     - Row macro_active_ua (at most 90 uA at tt), 83.22 uA, CI at f8fbbab.

@@ -4,7 +4,7 @@
 .include $ROOT/tb/link_drive.inc
 
 * solve with KLU, about five times faster a step than Sparse on the whole
-* extraction's 4789 devices, with the same time points
+* extraction's 4027 devices, with the same time points
 .option klu
 
 .control

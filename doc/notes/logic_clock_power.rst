@@ -84,6 +84,11 @@ whole extraction:
      - 35.68
      - 83.22
 
+The CI run at commit f8fbbab gave the same 83.22 uA at tt, and 75.81 uA at
+ss_cold and 92.98 uA at ff_hot, where the row does not bind, with no
+half-symbol error after ready and the first valid bit at 0.922 us at each
+corner.
+
 A bench of the routed logic top alone on transistors was tried as a quicker
 guide and dropped: ngspice spent about 400 s expanding the kit cells'
 subcircuits and then stopped with a time step too small at 3 ns, on the

@@ -97,7 +97,9 @@ macro's extraction, the logic top as its routed kit cells, with no d_cosim.
 
 The figures below come from `.ci/run` in a fresh clone at commit ba4860d,
 under /work/Fresh-CI (a path with capitals) beside the shared documents,
-with the receiver and the macro drawn, and the model's at ss_cold and ff_hot from
+with the receiver and the macro drawn; the rows of the macro's active
+current, the logic top's leakage and its slack from the same CI at commit
+f8fbbab, after the logic top took its clock gates; and the model's at ss_cold and ff_hot from
 `make curves` at commit 89bced0, before the receiver was drawn. The worst
 corner is given for each row. In the source column, "receiver extracted"
 means the bench runs the receiver's extraction, the nets between the blocks
@@ -198,9 +200,9 @@ The active current is that of the vdd and vccd pins together, on the whole
 extraction with the logic top as its routed kit cells, averaged over whole
 clock periods from the first half-symbol that ready vouches for to the end of
 the wake bench: 83.22 uA at tt, of which 47.54 uA on vdd and 35.68 uA on
-vccd (`signoff sim signoff/macro.toml macro_wake --corner tt` at commit
-389758f). The specification binds it at tt; the same bench gives 75.81 uA at
-ss_cold and 92.98 uA at ff_hot. The logic top holds each register group's clock still in the
+vccd (row macro_active_ua, `signoff run signoff/macro.toml` in the CI run
+at commit f8fbbab). The specification binds it at tt; the same bench gives
+75.81 uA at ss_cold and 92.98 uA at ff_hot. The logic top holds each register group's clock still in the
 cycles where the group cannot change (the note on the logic top's active
 current). The bench's 5 uA reference draws another 10.4 uA from the rail,
 printed by the link bench. The benches of signoff/kea_rail.toml run the logic
@@ -299,36 +301,34 @@ names as later work is built.
 
 ## Run times
 
-`.ci/run` in a fresh clone at commit ba4860d took 81 min 49 s in all on 8
+`.ci/run` in a fresh clone at commit f8fbbab took 52 min 32 s in all on 8
 cores, against 15 min 03 s at commit 2b4b940 before the macro was drawn, so
-it is well past the specification's aim of 30 minutes. The macro's
+it is past the specification's aim of 30 minutes. The macro's
 configuration (signoff/macro.toml) starts first and runs its three corners
-of macro_errors on three cores beside the other configurations, and those
-three runs set the wall time: 3868 s at tt, 4081 s at ss_cold and 4202 s at
-ff_hot on the whole extraction (4789 devices at that commit, each run near 3 GB of memory).
-Up to nine runs went at once, so every bench took longer than it would alone,
-about three times as long as at commit 2b4b940. The wall times of the other
+of macro_wake on three cores beside the other configurations, and those
+three runs set the wall time: 2384 s at tt, 2505 s at ss_cold and 2760 s at
+ff_hot on the whole extraction (4027 devices). The wall times of the other
 benches, read from the times of their files, were:
 
 | Bench | Seconds a run | Runs |
 |---|---|---|
-| macro_wake | 3868 to 4202 | 3 corners, whole extraction |
-| model | 1569 | tt in CI, three corners in `make curves` |
-| powerdown | 1491 to 1540 | 3 corners |
-| flow | 284 | one, no corner |
-| link | 234 to 260 | 3 corners |
-| frames | 160 to 183 | 3 corners |
-| sequencer | 128 | one, no corner |
-| listen | 84 | tt |
-| wake | 76 to 81 | 3 corners |
-| disturb | 61 to 66 | 3 corners |
-| wake_drooped | 58 | ss_cold at 1.48 V |
-| correlator | 57 | one, no corner |
-| powerdown_entry | 52 to 56 | 3 corners |
-| tracker | 44 to 60 | 3 corners |
-| restorer | 7 to 11 | 3 corners and ss_cold at 1.48 V |
-| offset | 7 or less | 30 mismatch samples at tt |
-| level_shifter, extractor, bias_mirror, headroom | 3 or less | 3 corners (headroom: ss_cold at 1.48 V) |
+| macro_wake | 2384 to 2760 | 3 corners, whole extraction |
+| powerdown | 973 to 1034 | 3 corners |
+| model | 725 | tt in CI, three corners in `make curves` |
+| flow | 108 | one, no corner |
+| link | 102 to 105 | 3 corners |
+| frames | 76 to 87 | 3 corners |
+| sequencer | 56 | one, no corner |
+| listen | 41 | tt |
+| wake | 31 to 37 | 3 corners |
+| disturb | 29 to 37 | 3 corners |
+| wake_drooped | 30 | ss_cold at 1.48 V |
+| powerdown_entry | 23 to 26 | 3 corners |
+| correlator | 24 | one, no corner |
+| tracker | 22 to 23 | 3 corners |
+| restorer | 4 | 3 corners and ss_cold at 1.48 V |
+| offset | 2 or less | 30 mismatch samples at tt |
+| level_shifter, extractor, bias_mirror, headroom | 1 or less | 3 corners (headroom: ss_cold at 1.48 V) |
 
 Beside the macro's runs, the model bench and the three power-down runs are
 the longest runs of `signoff run signoff/kea_rail.toml`. The power-down

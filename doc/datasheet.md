@@ -31,7 +31,8 @@ its own extractor and restorer schematics and estimated loads on the nets
 between blocks. The kit cells that a bench adds of its own (the clock's
 buffer, the routed logic top of the power-down bench) are their SPICE
 netlists. Unless a row says otherwise, bench figures come from `signoff run
-signoff/kea_rail.toml` in the CI run at commit ba4860d, the block rows of the level
+signoff/kea_rail.toml` in the CI run at commit ba4860d (the logic top's
+leakage from the CI run at commit f8fbbab, after it took its clock gates), the block rows of the level
 shifter, the core and the bias mirror from the CI run at commit 2b4b940
 (those blocks have not changed since), and the model and minimum-step
 figures at ss_cold and ff_hot from `make curves` at commit 89bced0. The
@@ -149,8 +150,8 @@ row); the link bench runs through it at every corner.
 The first active current row is the whole macro's, the vdd and vccd pins
 together, on the whole extraction with the logic top as its routed kit cells
 on vccd, averaged over whole clock periods from the first half-symbol that
-ready vouches for to the end of the wake bench (`signoff sim
-signoff/macro.toml macro_wake` at each corner at commit 389758f). The
+ready vouches for to the end of the wake bench (`signoff run
+signoff/macro.toml` in the CI run at commit f8fbbab). The
 specification binds it at tt alone; at ff_hot, at 1.9 V and 85 C, the macro
 draws 92.98 uA, over the 90 uA that binds at tt. The link
 bench's row is the vdd pin alone over the whole PRBS, with the logic top in
@@ -293,7 +294,8 @@ switching included, from enable to idle. That run also goes idle 7.177 us
 after enable, and its vccd pin draws 28.18 uA on average from ready to idle,
 almost all of it the logic top's clock. The average current adds one
 wake-up's charge a millisecond to the power-down currents of the vdd and vccd
-pins and the logic top's leakage at tt (1.11, 5.43 and 4.50 nA, powerdown bench at commit 389758f). The frames
+pins and the logic top's leakage at tt (1.11, 5.43 and 4.50 nA, powerdown
+bench in the CI run at commit f8fbbab). The frames
 figures come from the CI run at commit 2b4b940, before the receiver was drawn,
 and the idle time from the listen bench in the CI run at commit ba4860d, on
 the drawn receiver, which also gives no missed or false frame.
@@ -305,7 +307,8 @@ of random data, and it misses no frame and accepts none that it should not
 (539 frames to accept, 1,257,003 checks, correlator bench). The logic top
 goes through the stock flow as a 100 by 100 um block for the macro, with
 0.917 ns of slack at the slow corner and 0.157 ns at the fast one, both
-hold, and no routing violation (`make logic-macro` at commit 389758f).
+hold, and no routing violation (flow bench, `signoff run
+signoff/kea_rail.toml` in the CI run at commit f8fbbab).
 Each of its register groups takes its clock through one of the kit's clock
 gates, which passes no edge in a cycle where the group cannot change.
 
@@ -401,13 +404,13 @@ signal pins to the north edge. Two metal3 bars along the south edge join the
 vss and vccd straps of both cells. The macro is clean in Magic's and
 KLayout's DRC, matches spice/kea_rail.spice in netgen LVS (4027 devices, 30
 pins), and its LEF passes the sign-off's check against the layout
-(`signoff run signoff/macro.toml --only lock,drc,lvs,pex,lef` on the tree
-of commit 389758f). `make macro` writes build/gds/kea_rail.gds and
+(CI run at commit f8fbbab). `make macro` writes build/gds/kea_rail.gds and
 build/lef/kea_rail.lef, and verilog/kea_rail.v is its view for a chip's
 netlist.
 
-The receiver and the top each have one row of their own, on their own
-extraction (CI run at commit ba4860d). macro_errors runs the wake bench's
+The receiver and the top have rows of their own, on their own extraction
+(the receiver's in the CI run at commit ba4860d, the macro's at commit
+f8fbbab). macro_errors runs the wake bench's
 enable, droop and data through the whole extraction, the logic top as its
 routed kit cells on vccd, with no co-simulation. On it the first valid bit
 still comes 0.922 us after enable at every corner, as on the receiver with
@@ -417,10 +420,12 @@ the logic in d_cosim.
 |---|---|---|---|---|---|
 | Baseline tracker time constant through the receiver | 0.5 to 1 us | 0.855 | 0.717 | 0.583 | receiver |
 | Half-symbol errors after ready, wake-up with droop and data | 0 | 0 | 0 | 0 | macro |
+| Active current, vdd and vccd pins, logic top on transistors | at most 90 uA at tt | | 83.22 | | macro |
 
-The CI run that signs off the drawn macro takes 81 min 49 s on 8 cores, most
-of it the three corners of macro_errors, each over an hour on the whole
-extraction beside the other configurations' runs (the README's run times).
+The CI run that signs off the drawn macro takes 52 min 32 s on 8 cores, most
+of it the three corners of the macro's wake bench, each 40 to 46 minutes on
+the whole extraction beside the other configurations' runs (the README's run
+times).
 
 Every signal pin is a 0.2 by 1.0 um metal2 rectangle on the north edge but
 iref, a metal3 rectangle on the west edge. The supplies are full-height
