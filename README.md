@@ -98,8 +98,8 @@ macro's extraction, the logic top as its routed kit cells, with no d_cosim.
 The figures below come from `.ci/run` in a fresh clone at commit ba4860d,
 under /work/Fresh-CI (a path with capitals) beside the shared documents,
 with the receiver and the macro drawn; the rows of the macro's active
-current, the logic top's leakage and its slack from the same CI at commit
-f8fbbab, after the logic top took its clock gates; and the model's at ss_cold and ff_hot from
+current, the logic supply in power-down, the logic top's leakage and its
+slack from the same CI at commit f8fbbab, after the logic top took its clock gates; and the model's at ss_cold and ff_hot from
 `make curves` at commit 89bced0, before the receiver was drawn. The worst
 corner is given for each row. In the source column, "receiver extracted"
 means the bench runs the receiver's extraction, the nets between the blocks
@@ -124,7 +124,7 @@ extracted by Magic`).
 | Analog power-down current, reference gated | ≤ 200 nA | 174.5 nA | ff_hot | receiver extracted |
 | Analog current 1 to 2 us after entering power-down | ≤ 200 nA | 175.8 nA | ff_hot | receiver extracted |
 | Analog power-down current, stretch goal | ≤ 30 nA (tt) | 1.11 nA | tt | receiver extracted |
-| Logic supply current in power-down, clock running | ≤ 200 nA | 10.17 nA | ss_cold | receiver extracted |
+| Logic supply current in power-down, clock running | ≤ 200 nA | 10.21 nA | ss_cold | receiver extracted |
 | Logic top leakage, clock stopped, reported | none | 4.50 nA (tt), 39.90 nA (ff_hot) | | routed kit cells |
 | Threshold offset, three sigma of 30 samples | ≤ 20 mV | 7.47 mV | tt | bias mirror, level shifter and core extracted (the bench has no tracker) |
 | Model against transistors, smallest decodable step, half-symbols 40 to 261 (2.0 to 13.1 us, the whole droop ramp and 1.1 us of its bottom) | ≤ 15% (tt) | 3.78% | tt | model and receiver extracted |

@@ -31,8 +31,9 @@ its own extractor and restorer schematics and estimated loads on the nets
 between blocks. The kit cells that a bench adds of its own (the clock's
 buffer, the routed logic top of the power-down bench) are their SPICE
 netlists. Unless a row says otherwise, bench figures come from `signoff run
-signoff/kea_rail.toml` in the CI run at commit ba4860d (the logic top's
-leakage from the CI run at commit f8fbbab, after it took its clock gates), the block rows of the level
+signoff/kea_rail.toml` in the CI run at commit ba4860d (the vccd pin's
+power-down current and the logic top's leakage from the CI run at commit
+f8fbbab, after the logic top took its clock gates), the block rows of the level
 shifter, the core and the bias mirror from the CI run at commit 2b4b940
 (those blocks have not changed since), and the model and minimum-step
 figures at ss_cold and ff_hot from `make curves` at commit 89bced0. The
@@ -109,7 +110,7 @@ every device on the core rail.
 | Active current, vccd pin, logic top on transistors, after ready in the wake bench | 32.61 | 35.68 | 41.40 | uA | whole extraction, macro_wake |
 | Power-down current, vdd pin, reference gated | 0.07 | 1.11 | 174.5 | nA | extracted, powerdown |
 | vdd pin from 1 to 2 us after entering power-down | 0.98 | 2.33 | 175.8 | nA | extracted, powerdown_entry |
-| Power-down current, vccd pin, clock running | 10.17 | 5.39 | 0.15 | nA | extracted, powerdown |
+| Power-down current, vccd pin, clock running | 10.21 | 5.43 | 0.15 | nA | extracted, powerdown |
 | Logic top leakage, clock stopped, rx_data low, after a reset | 3.62 | 4.50 | 39.90 | nA | routed kit cells, powerdown |
 | Baseline tracker time constant | 0.855 | 0.717 | 0.583 | us | extracted, tracker |
 | Clock disturbance of ls_out less baseline, peak to peak | 0.101 | 0.123 | 0.180 | mV | extracted, disturb |
