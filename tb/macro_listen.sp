@@ -1,15 +1,7 @@
 * macro, one empty wake-up in listen mode, logic as kit cells
 .include $ROOT/build/stim/tx_data.spice
 .include $ROOT/tb/macro.inc
-
-* Still rail and listen high, as in the listen bench. Enable rises just after
-* a falling clock edge and stays high, so the listen window alone ends the
-* wake-up.
-vtx txdc vss {vdd}
-vtraffic traffic vss 0
-vlisten listen vss {vdd}
-ven enable vss pwl(0 0 275.5n 0 276.5n {vdd})
-von on vss 1
+.include $ROOT/tb/listen_drive.inc
 
 * solve with KLU, as the macro's wake bench
 .option klu
